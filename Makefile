@@ -1,0 +1,32 @@
+# pinstack: benches, tests and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/pinstack.toml
+BENCH ?= ac
+CORNER ?= tt
+
+.PHONY: setup test signoff check sim lock results clean
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test signoff
+
+# one bench at one corner while designing, e.g. make sim BENCH=p1db CORNER=ss_hot
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+lock:
+	signoff lock
+
+results:
+	$(PYTHON) doc/make_results.py build/signoff/pinstack/report.json
+
+clean:
+	rm -rf build spec

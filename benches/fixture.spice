@@ -1,0 +1,42 @@
+* pinstack bench fixture: supply, reference, trim, chokes, pads and bond wires
+.include ../circuits/pinstack.spice
+
+* defaults, overridden by a deck's later .param
+.param vstart={vdd} tramp=1n
+
+* board supply and the IP's supply path
+vsupply board 0 dc {vdd} pwl(0 {vstart} {tramp} {vdd})
+lsupply board vsupply_l 1n
+rsupply vsupply_l vdd 0.2
+
+* reference current and its shunt
+iref 0 iref 100u
+rrefshunt iref 0 1meg
+
+* trim pins at code 8 through 1 kohm, following the board supply
+etrim3 trimdrive3 0 board 0 1
+etrim2 trimdrive2 0 board 0 0
+etrim1 trimdrive1 0 board 0 0
+etrim0 trimdrive0 0 board 0 0
+rtrim3 trimdrive3 trim3 1k
+rtrim2 trimdrive2 trim2 1k
+rtrim1 trimdrive1 trim1 1k
+rtrim0 trimdrive0 trim0 1k
+
+* chokes, Q of 30 at 1 GHz
+vchokep board chokep 0
+lchokep chokep chokep_l 1u
+rchokep chokep_l outp 1
+rchokeqp chokep outp 188k
+vchoken board choken 0
+lchoken choken choken_l 1u
+rchoken choken_l outn 1
+rchokeqn choken outn 188k
+
+* pads and bond wires
+cpadp outp 0 150f
+cpadn outn 0 150f
+lbondp outp loadp 0.5n
+lbondn outn loadn 0.5n
+
+xdut inp inn outp outn iref trim3 trim2 trim1 trim0 vdd 0 pinstack

@@ -1,0 +1,18 @@
+* pinstack p1db: output 1-dB compression from a 1 GHz tone in 1 dB steps
+.include fixture.spice
+.include load.spice
+.include trim.spice
+
+* 22 steps of 20 cycles from 0.04 V per generator
+.param step_amp=0.04 step_db=1 step_time=20n
+
+.control
+save loadp loadn inp inn
+tran 20p 440n 0 20p
+let vout = v(loadp) - v(loadn)
+let vin = v(inp) - v(inn)
+set wr_singlescale
+set wr_vecnames
+wrdata p1db.txt vout vin
+.endc
+.end

@@ -1,0 +1,45 @@
+* pinstack pre-driver
+
+.subckt predriver inp inn outp outn vcm vbn vdd vss
+.param wp=440 nfp=44 lp=0.5
+.param wt=1530 nft=306 lt=1
+
+* input termination
+* The centre node is tied to vss, not to vcm. The sources driving the pins sit at 0 V, so no
+* DC flows here, whereas a tie to vcm would pull the divider tap down through the sources.
+Xrtp inp ct vss sky130_fd_pr__res_high_po w=5.73 l=2.25 m=4     $ 50 ohm, inp side
+Xrtn inn ct vss sky130_fd_pr__res_high_po w=5.73 l=2.25 m=4     $ 50 ohm, inn side
+Xcct ct vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70                $ centre AC ground, 10 pF
+Xrct ct vss vss sky130_fd_pr__res_high_po w=0.35 l=100          $ centre DC tie, 100 kohm
+
+* input coupling and gate bias
+* The bottom plates face the gates. Their substrate parasitic is not in the model and adds
+* to the gate load, which sets the 3 GHz input match.
+Xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=70 l=70                $ input coupling, 10 pF
+Xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=70 l=70                $ input coupling, 10 pF
+Xrgp gp vcm vss sky130_fd_pr__res_high_po w=0.35 l=20           $ gate bias, 20 kohm
+Xrgn gn vcm vss sky130_fd_pr__res_high_po w=0.35 l=20           $ gate bias, 20 kohm
+Cwgp gp vss 20f                                                 $ gate wire
+Cwgn gn vss 20f                                                 $ gate wire
+
+* input pair
+* Width is held to 440 um because the gate capacitance, not Miller, limits the match at 3 GHz.
+Xmp outn gp tail vss sky130_fd_pr__nfet_g5v0d10v5 w={wp} l={lp} nf={nfp}    $ pair, inp side
++ ad='int((nfp+1)/2)*wp/nfp*0.29' as='int((nfp+2)/2)*wp/nfp*0.29'
++ pd='2*int((nfp+1)/2)*(wp/nfp+0.29)' ps='2*int((nfp+2)/2)*(wp/nfp+0.29)'
+Xmn outp gn tail vss sky130_fd_pr__nfet_g5v0d10v5 w={wp} l={lp} nf={nfp}    $ pair, inn side
++ ad='int((nfp+1)/2)*wp/nfp*0.29' as='int((nfp+2)/2)*wp/nfp*0.29'
++ pd='2*int((nfp+1)/2)*(wp/nfp+0.29)' ps='2*int((nfp+2)/2)*(wp/nfp+0.29)'
+
+* loads
+Xrdp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=15.66 m=8  $ 120 ohm load
+Xrdn vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=15.66 m=8  $ 120 ohm load
+Cwop outp vss 40f                                               $ output wire to core
+Cwon outn vss 40f                                               $ output wire to core
+
+* tail
+Xmt tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wt} l={lt} nf={nft}    $ 15 mA, 153 x vbn diode
++ ad='int((nft+1)/2)*wt/nft*0.29' as='int((nft+2)/2)*wt/nft*0.29'
++ pd='2*int((nft+1)/2)*(wt/nft+0.29)' ps='2*int((nft+2)/2)*(wt/nft+0.29)'
+Cwt tail vss 20f                                                $ tail wire
+.ends predriver

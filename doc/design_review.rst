@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who saw only the
+specification and the plan. They worked cases by hand against the SKY130 model
+cards and simulated nothing. A second pass over the plan added case S1. Each
+finding below was fixed in the plan without easing a limit, and names the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A diode-connected replica runs at VDS = VGS (0.65 V) while M1 sits at
+       1.0 to 1.3 V. DIBL of the 0.15 um device puts 15 to 26 % more current in
+       M1 at tt and up to 51 % more at ff_cold, so trim code 0 is still 7 to
+       26 % high on a +2 sigma sample.
+     - serious
+     - The replica is a 1/16 slice of M1 under a 1/16 slice of M2 whose gate
+       is on vg2, so the M1 slice sees node 1's VDS. A thick-oxide follower from
+       the replica drain sets vb1.
+     - iq rows at every corner and 20 mismatch samples, bias_loop row
+       (loop.pm_deg)
+   * - R2
+     - A 5 to 10 pF feedback blocking cap opens the Rf loop at 13 to 50 MHz and
+       the gain rises toward open loop there (23.7 dB at 13 MHz against
+       18.5 dB at 1.2 GHz at tt), so the upper edge taken from the peak falls
+       to 80 MHz.
+     - serious
+     - Cfb sized for Rf Cfb in the nanoseconds (29 pF), Cc of 29 pF. Band
+       edges are taken 3 dB below the largest gain from 1 MHz to 20 GHz.
+     - ac rows gain, f_high and f_low at every corner, and the planted fault
+       that builds Cfb at 5 pF
+   * - R3
+     - With Rb of 5 kohm the M1 gate settles in 50 to 500 ns, and a 300 ns
+       ramp to 3.465 V couples the rising drains onto it, so VGS1 peaks near
+       2.1 V.
+     - serious
+     - Rb under 1 kohm. The 1 GHz benches start from a converged operating
+       point. A power-up bench ramps VDD over 2 us.
+     - powerup rows (project), iq from a power-up transient
+   * - R4
+     - With 20 kohm gate bias resistors the upper gates stop following below
+       17 MHz, so at 15 to 25 MHz M3 takes most of the swing and peaks at 1.80
+       to 1.85 V.
+     - moderate
+     - Gate bias resistors of 110 kohm (gates follow down to 2.5 MHz). The
+       stress bench also drives at 50 MHz.
+     - stress rows, the largest over 1 GHz and 50 MHz
+   * - R5
+     - C2 and C3 sized from C_gs alone put 54 % of the swing on M1 at slow gm,
+       and VDS1 reaches 1.66 V.
+     - moderate
+     - C2 and C3 from the full form of equation 3.10 of the stacked-driver
+       thesis, then set by simulation for equal thirds.
+     - stress rows, and the swing shares that the stress bench prints
+   * - R6
+     - With bodies at VSS, VBS3 reaches -3.0 V at the swing peak, outside the
+       nfet_01v8 model's range (-1.95 V).
+     - moderate
+     - M3 sits in its own deep n-well with its p-well on its source.
+     - stress_vbs and powerup_vbs rows (project, at most 1.95 V)
+   * - R7
+     - A 35 mS pair can't meet the noise figure, and ngspice heats the 50 ohm
+       source to the corner temperature, which flatters the figure when hot.
+     - moderate (stretch row)
+     - About 55 mS per side in the pre-driver. The noise figure refers the
+       source resistors' share to 290 K.
+     - nf row at every corner
+   * - R8
+     - tone.gain_db against the generator EMF reads 6 dB below the gain at the
+       pins and fails 12 dB at every corner.
+     - moderate
+     - tone.gain_db is the differential load voltage over the differential pin
+       voltage, as ac.gain_db.
+     - function_typical and function rows
+   * - R9
+     - Slow ramps, long settling and the extracted core could make the p1db and
+       stress transients 4 to 15 minutes each.
+     - moderate
+     - Short bias time constants, benches that start from the operating point,
+       20-cycle amplitude steps with the last 10 read.
+     - CI wall time, recorded in the README
+   * - S1
+     - Compression and stress were run at code 8 while the part is used at its
+       trimmed code. A corner drawing 42.4 mA at code 8 meets +8.2 dBm there,
+       but trimmed to 40.3 mA the class-A ceiling falls 0.44 dB and it
+       compresses near +7.8 dBm.
+     - serious
+     - Every deck bench runs the trim search at its operating point first and
+       runs at the chosen code. Code 8 is kept only for the untrimmed figure.
+     - p1db_trimmed and stress_trimmed rows (project), which hold the
+       current at the code each bench ran at within 5 % of 40 mA

@@ -1,0 +1,1 @@
+"""Measurement and post-processing for the pinstack benches."""

@@ -1,0 +1,462 @@
+"""Post-processing of the ngspice benches: python3 -m pinstack.post BENCH [options]."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from pinstack import measure
+from pinstack.measure import MeasureError
+
+
+class UsageError(MeasureError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+# wrdata files
+
+def read_wrdata(path, scale):
+    """Read a file written by wrdata with wr_singlescale and wr_vecnames set.
+
+    The header names the scale and then every column. A complex vector takes
+    two adjacent columns (real, imaginary) under the same name.
+    """
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as problem:
+        raise MeasureError(f"cannot read {path}: {problem.strerror}") from None
+
+    lines = [line for line in lines if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = [name.lower() for name in lines[0].split()]
+    if names[0] != scale:
+        raise MeasureError(f"{path}: first column is '{names[0]}', expected '{scale}'")
+
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds {len(lines) - 1} data rows")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError:
+        data = None
+    if data is None or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        data = parse_rows(path, lines, len(names))
+
+    # ngspice writes the last time point of a transient twice; a repeated
+    # scale point keeps its later row.
+    repeated = np.append(data[1:, 0] == data[:-1, 0], False)
+    data = data[~repeated]
+
+    vectors = {}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if name in vectors:
+            raise MeasureError(f"{path}: vector '{name}' is written twice")
+        if column + 1 < len(names) and names[column + 1] == name:
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = data[:, column]
+            column += 1
+
+    scale_values = data[:, 0]
+    if np.any(np.diff(scale_values) <= 0):
+        raise MeasureError(f"{path}: {scale} is not strictly increasing")
+    return scale_values, vectors
+
+
+def parse_rows(path, lines, width):
+    """Slow parse that names the first bad line."""
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header names {width}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: cannot parse '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: value is not a finite number")
+        rows.append(row)
+    return np.array(rows).reshape(len(rows), width)
+
+
+def real_vector(vectors, name, path):
+    if name not in vectors:
+        raise MeasureError(f"{path}: no column '{name}'")
+    if np.iscomplexobj(vectors[name]):
+        raise MeasureError(f"{path}: '{name}' is complex, a real vector is expected")
+    return vectors[name]
+
+
+def complex_vector(vectors, name, path):
+    if name not in vectors:
+        raise MeasureError(f"{path}: no column '{name}'")
+    if not np.iscomplexobj(vectors[name]):
+        raise MeasureError(f"{path}: '{name}' is real, a complex vector is expected")
+    return vectors[name]
+
+
+def run_path(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
+def read_devices(path):
+    """One line per device: name drain gate source body (vector names, 0 for ground)."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as problem:
+        raise MeasureError(f"cannot read {path}: {problem.strerror}") from None
+
+    devices = {}
+    for number, line in enumerate(lines, start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.lower().split()
+        if len(fields) != 5:
+            raise MeasureError(f"{path}:{number}: expected 'name drain gate source body'")
+        if fields[0] in devices:
+            raise MeasureError(f"{path}:{number}: device '{fields[0]}' is listed twice")
+        devices[fields[0]] = fields[1:]
+    if not devices:
+        raise MeasureError(f"{path} lists no devices")
+    return devices
+
+
+def node_voltage(vectors, name, path, length):
+    if name == "0":
+        return np.zeros(length)
+    return real_vector(vectors, name, path)
+
+
+# Benches
+
+def bench_ac(options):
+    path = run_path(options.file)
+    freq, vectors = read_wrdata(path, "frequency")
+    figures = measure.ac_figures(freq, complex_vector(vectors, "gain", path))
+    return [
+        ("gain_db", figures["gain_db"]),
+        ("peak_db", figures["peak_db"]),
+        ("f_high_ghz", figures["f_high_hz"] / 1e9),
+        ("f_low_mhz", figures["f_low_hz"] / 1e6),
+    ]
+
+
+def bench_sp(options):
+    path = run_path(options.file)
+    freq, vectors = read_wrdata(path, "frequency")
+    s = np.empty((len(freq), 4, 4), dtype=complex)
+    for row in range(4):
+        for column in range(4):
+            s[:, row, column] = complex_vector(vectors, f"s_{row + 1}_{column + 1}", path)
+    figures = measure.stability_figures(freq, s)
+    return [
+        ("k_min", figures["k_min"]),
+        ("mu_min", figures["mu_min"]),
+        ("k_min_dd", figures["k_min_dd"]),
+        ("k_min_cc", figures["k_min_cc"]),
+        ("mu_min_dd", figures["mu_min_dd"]),
+        ("mu_min_cc", figures["mu_min_cc"]),
+        ("k_min_freq_ghz", figures["k_min_freq_hz"] / 1e9),
+        ("mu_min_freq_ghz", figures["mu_min_freq_hz"] / 1e9),
+    ]
+
+
+def read_sweep(path, freq, steps, step_cycles, read_cycles, start):
+    time, vectors = read_wrdata(path, "time")
+    vout = real_vector(vectors, "vout", path)
+    vin = real_vector(vectors, "vin", path)
+    result = measure.compression(time, vout, vin, freq, steps, step_cycles, read_cycles, start)
+    return time, vectors, result
+
+
+def bench_p1db(options):
+    path = run_path(options.file)
+    _, _, result = read_sweep(
+        path, options.freq, options.steps, options.step_cycles, options.read_cycles, options.start
+    )
+    options.notes.append(f"p1db: compression at step {result['step'] + 1} of {options.steps}")
+    return [
+        ("op1db_dbm", result["op1db_dbm"]),
+        ("ip1db_dbm", result["ip1db_dbm"]),
+        ("gain_ss_db", result["gain_ss_db"]),
+    ]
+
+
+def bench_stress(options):
+    counts = {
+        name: len(getattr(options, name) or [])
+        for name in ("file", "freq", "steps", "step_cycles", "read_cycles", "start")
+    }
+    if counts["file"] == 0 or len(set(counts.values())) != 1:
+        raise UsageError(
+            "every --file needs its own --freq, --steps, --step-cycles, --read-cycles and --start"
+        )
+    devices = read_devices(options.devices)
+    stack = ("m1p", "m2p", "m3p")
+    missing = [name for name in stack if name not in devices]
+    if missing:
+        raise MeasureError(f"{options.devices}: no device {', '.join(missing)}")
+
+    peaks = {}
+    shares = None
+    for index, name in enumerate(options.file):
+        freq = options.freq[index]
+        path = run_path(name)
+        time, vectors, result = read_sweep(
+            path,
+            freq,
+            options.steps[index],
+            options.step_cycles[index],
+            options.read_cycles[index],
+            options.start[index],
+        )
+        options.notes.append(
+            f"stress: {name} compresses at step {result['step'] + 1} of {options.steps[index]}"
+        )
+        nodes = {}
+        for device, terminals in devices.items():
+            drain, gate, source, body = (
+                node_voltage(vectors, terminal, path, len(time)) for terminal in terminals
+            )
+            nodes[device] = (drain, source)
+            peaks[(device, name)] = measure.terminal_peaks(
+                time, drain, gate, source, body, result["sweep_start"], result["step_stop"]
+            )
+
+        if math.isclose(freq, 1e9, rel_tol=1e-9):
+            if shares is not None:
+                raise UsageError("more than one file is driven at 1 GHz")
+            shares = measure.swing_shares(
+                time,
+                [nodes[device][0] - nodes[device][1] for device in stack],
+                freq,
+                result["step_stop"],
+                options.read_cycles[index],
+            )
+    if shares is None:
+        raise UsageError("no file is driven at 1 GHz, so the swing shares are undefined")
+
+    worst = measure.largest(peaks)
+    figures = []
+    for quantity in ("vds", "vgs", "vdg", "vbs"):
+        value, (device, name) = worst[quantity]
+        options.notes.append(f"stress: {quantity} peak {value:.4f} V on {device} in {name}")
+        figures.append((f"{quantity}_peak_v", value))
+    for position, share in enumerate(shares, start=1):
+        figures.append((f"share_m{position}", share))
+    return figures
+
+
+def bench_tone(options):
+    path = run_path(options.file)
+    time, vectors = read_wrdata(path, "time")
+    figures = measure.tone_figures(
+        time,
+        real_vector(vectors, "vout", path),
+        real_vector(vectors, "vin", path),
+        options.freq,
+        options.read_cycles,
+    )
+    return [("gain_db", figures["gain_db"]), ("vout_dbm", figures["vout_dbm"])]
+
+
+def bench_power(options):
+    path = run_path(options.file)
+    time, vectors = read_wrdata(path, "time")
+    power = real_vector(vectors, "psupply", path)
+    idle = measure.window_mean(time, power, *options.idle)
+    drive = measure.window_mean(time, power, *options.drive)
+    # A sign slip in psupply would pass any upper limit, so refuse it here.
+    if idle <= 0 or drive <= 0:
+        raise MeasureError(
+            f"mean supply power is not positive (idle {idle:g} W, drive {drive:g} W); "
+            "check the sign of psupply"
+        )
+    return [
+        ("idle_mw", idle * 1e3),
+        ("drive_mw", drive * 1e3),
+        ("supply_mw", max(idle, drive) * 1e3),
+    ]
+
+
+def bench_peaks(options):
+    path = run_path(options.file)
+    time, vectors = read_wrdata(path, "time")
+    devices = read_devices(options.devices)
+    peaks = {}
+    for device, terminals in devices.items():
+        drain, gate, source, body = (
+            node_voltage(vectors, terminal, path, len(time)) for terminal in terminals
+        )
+        peaks[device] = measure.terminal_peaks(time, drain, gate, source, body, time[0], time[-1])
+    worst = measure.largest(peaks)
+    figures = []
+    for quantity in ("vds", "vgs", "vdg", "vbs"):
+        value, device = worst[quantity]
+        options.notes.append(f"{options.bench}: {quantity} peak {value:.4f} V on {device}")
+        figures.append((f"{quantity}_peak_v", value))
+    return figures
+
+
+def bench_noise(options):
+    path = run_path(options.file)
+    freq, vectors = read_wrdata(path, "frequency")
+    temperature = options.temp
+    if temperature is None:
+        text = os.environ.get("SIGNOFF_TEMP")
+        if text is None:
+            raise MeasureError("no circuit temperature: give --temp or set SIGNOFF_TEMP")
+        try:
+            temperature = float(text)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_TEMP '{text}' is not a number") from None
+    total = real_vector(vectors, "onoise_spectrum", path)
+    sources = [real_vector(vectors, name.lower(), path) for name in options.source]
+    figure = measure.noise_figure_db(freq, total, sources, temperature, options.at)
+    return [("nf_db", figure)]
+
+
+def bench_loop(options):
+    path = run_path(options.file)
+    freq, vectors = read_wrdata(path, "frequency")
+    figures = measure.loop_figures(freq, complex_vector(vectors, "t", path))
+    return [
+        ("pm_deg", figures["pm_deg"]),
+        ("ugf_mhz", figures["ugf_hz"] / 1e6),
+        ("dc_gain_db", figures["dc_gain_db"]),
+    ]
+
+
+# Command line
+
+def positive_float(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"'{text}' must be positive")
+    return value
+
+
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"'{text}' must be at least 1")
+    return value
+
+
+def finite_float(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not finite")
+    return value
+
+
+def build_parser():
+    parser = Parser(prog="python3 -m pinstack.post")
+    benches = parser.add_subparsers(dest="bench", metavar="BENCH", required=True)
+
+    ac = benches.add_parser("ac")
+    ac.add_argument("--file", default="ac.txt")
+    ac.set_defaults(handler=bench_ac)
+
+    sp = benches.add_parser("sp")
+    sp.add_argument("--file", default="sp.txt")
+    sp.set_defaults(handler=bench_sp)
+
+    p1db = benches.add_parser("p1db")
+    p1db.add_argument("--file", default="p1db.txt")
+    p1db.add_argument("--freq", type=positive_float, required=True)
+    p1db.add_argument("--steps", type=count, required=True)
+    p1db.add_argument("--step-cycles", type=count, required=True)
+    p1db.add_argument("--read-cycles", type=count, required=True)
+    p1db.add_argument("--start", type=finite_float, required=True)
+    p1db.set_defaults(handler=bench_p1db)
+
+    stress = benches.add_parser("stress")
+    stress.add_argument("--file", action="append")
+    stress.add_argument("--freq", type=positive_float, action="append")
+    stress.add_argument("--steps", type=count, action="append")
+    stress.add_argument("--step-cycles", type=count, action="append")
+    stress.add_argument("--read-cycles", type=count, action="append")
+    stress.add_argument("--start", type=finite_float, action="append")
+    stress.add_argument("--devices", required=True)
+    stress.set_defaults(handler=bench_stress)
+
+    tone = benches.add_parser("tone")
+    tone.add_argument("--file", default="tone.txt")
+    tone.add_argument("--freq", type=positive_float, required=True)
+    tone.add_argument("--read-cycles", type=count, required=True)
+    tone.set_defaults(handler=bench_tone)
+
+    power = benches.add_parser("power")
+    power.add_argument("--file", default="power.txt")
+    power.add_argument("--idle", type=finite_float, nargs=2, required=True, metavar=("T1", "T2"))
+    power.add_argument("--drive", type=finite_float, nargs=2, required=True, metavar=("T3", "T4"))
+    power.set_defaults(handler=bench_power)
+
+    peaks = benches.add_parser("peaks")
+    peaks.add_argument("--file", required=True)
+    peaks.add_argument("--devices", required=True)
+    peaks.set_defaults(handler=bench_peaks)
+
+    noise = benches.add_parser("noise")
+    noise.add_argument("--file", default="noise.txt")
+    noise.add_argument("--source", action="append", required=True)
+    noise.add_argument("--at", type=positive_float, default=1e9)
+    noise.add_argument("--temp", type=finite_float)
+    noise.set_defaults(handler=bench_noise)
+
+    loop = benches.add_parser("loop")
+    loop.add_argument("--file", default="loop.txt")
+    loop.set_defaults(handler=bench_loop)
+
+    return parser
+
+
+def main(argv=None):
+    try:
+        options = build_parser().parse_args(argv)
+        options.notes = []
+        figures = options.handler(options)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not a finite number")
+    except MeasureError as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+    # Notes go to the log only once every figure is known, so that a failing
+    # run's stderr starts with its error line.
+    for note in options.notes:
+        print(note, file=sys.stderr)
+    for name, value in figures:
+        print(f"{name} = {value:.8g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
