@@ -5,7 +5,7 @@ CONFIG := signoff/pinstack.toml
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: setup test signoff check sim lock results clean
+.PHONY: setup test signoff check sim lock docs clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
@@ -25,8 +25,8 @@ sim:
 lock:
 	signoff lock
 
-results:
-	$(PYTHON) doc/make_results.py build/signoff/pinstack/report.json
+docs:
+	$(PYTHON) doc/make_docs.py
 
 clean:
 	rm -rf build spec

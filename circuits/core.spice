@@ -184,4 +184,9 @@ XCB1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xarmp inp outp vb1 vg2 vg3 vdd vss core_arm
 xarmn inn outn vb1 vg2 vg3 vdd vss core_arm
 xbias vb1 vg2 iref trim3 trim2 trim1 trim0 vbn vdd vss core_bias
+
+* wire loads, vb1 runs to both arms
+cwvb1 vb1 vss 60f
+cwvg2 vg2 vss 60f
+cwvg3 vg3 vss 60f
 .ends core

@@ -1,7 +1,7 @@
 * pinstack pre-driver
 
 .subckt predriver inp inn outp outn vcm vbn vdd vss
-.param wp=440 nfp=44 lp=0.5
+.param wp=600 nfp=60 lp=0.5
 .param wt=1530 nft=306 lt=1
 
 * input termination
@@ -23,7 +23,8 @@ Cwgp gp vss 20f                                                 $ gate wire
 Cwgn gn vss 20f                                                 $ gate wire
 
 * input pair
-* Width is held to 440 um because the gate capacitance, not Miller, limits the match at 3 GHz.
+* 600 um sets the noise figure. Its gate capacitance, not Miller, limits the input
+* match, which stays below -13 dB differential up to 1.2 GHz and is -7.6 dB at 3 GHz.
 Xmp outn gp tail vss sky130_fd_pr__nfet_g5v0d10v5 w={wp} l={lp} nf={nfp}    $ pair, inp side
 + ad='int((nfp+1)/2)*wp/nfp*0.29' as='int((nfp+2)/2)*wp/nfp*0.29'
 + pd='2*int((nfp+1)/2)*(wp/nfp+0.29)' ps='2*int((nfp+2)/2)*(wp/nfp+0.29)'

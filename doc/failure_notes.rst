@@ -1,0 +1,83 @@
+Design failure notes
+====================
+
+Each note says what failed, in which run, why, and what was changed. The runs
+were scratch simulations while the blocks were designed, unless a note names a
+bench.
+
+Deep n-well diode stops the transient
+-------------------------------------
+
+The first stack arm modelled the p-well to deep n-well junction of M3 with the
+kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn``. Every transient of the
+arm, and a lone reverse-biased instance of the diode, stopped at about 2 ps
+with "Timestep too small", and the model warns that IKR is too small. We
+replaced the diode by an estimated 140 fF capacitor (800 um2 and 150 um of edge
+at the kit's junction capacitance) from the M3 source to VDD. The drawn core's
+extraction must take its place.
+
+Gate caps split the swing unevenly
+----------------------------------
+
+The first gate caps (C2 of 0.8 pF, C3 of 0.2 pF) put 31 % of the swing on M1,
+46 % on M2 and 23 % on M3 at 3.465 V and 0.72 V of output swing per arm. C3 is
+the sensitive one, because a larger C3 lowers the impedance at M3's source. C2
+of 0.58 pF and C3 of 0.29 pF give 33, 34 and 33 % in the stress bench at tt.
+vg3 was raised from 0.895 to 0.92 of VDD so that M3 also gets its third of the
+DC drop.
+
+Gain short of the plan
+----------------------
+
+With a 200 ohm feedback resistor and the 41.5 mS pre-driver the whole driver
+had 13.6 dB of gain at tt, 1.6 dB above the limit before any corner. The gain is
+close to the pre-driver's transconductance times the stack's closed-loop
+transimpedance, so Rf went to 355 ohm (17.5 dB at tt). The upper band edge fell
+from 8.6 to 5.8 GHz and compression rose by 2.5 dB, because less of the output
+current is lost in Rf.
+
+Lower band edge near the limit
+------------------------------
+
+With a 29 pF interstage cap the lower band edge sat at 35 to 37 MHz at tt, set
+by the cap against the pre-driver load and the closed-loop input resistance at
+the M1 gate. Cc went to 45 pF, which brings it to 15 to 28 MHz over the corners.
+
+Replica loop overstressed at power-up
+-------------------------------------
+
+In the first bias block the slices of M1 and M2 reached 3.16 V of VDS, 2.46 V
+of VDG and 1.86 V of VGS while VDD ramped to 3.465 V in 2 us at ff and -40 C.
+vg2 lags the supply through the divider, but the mirror already drove the
+replica drain and vb1 to the rail. Four parts fix it: a cascode gated by vg2 in
+the mirror's feed keeps the replica current off until vg2 is above about 1 V,
+one PMOS clamp holds the replica drain within a threshold of vg2, a second one
+bypasses the M2 slice past about 1.5 V, and 1 pF on the slices' middle node
+stops the clamp's gate-to-well coupling from lifting it. The powerup bench now
+reads at most 1.40 V of VDS at every corner.
+
+Noise figure over the stretch line
+----------------------------------
+
+With a 440 um pre-driver pair (41.5 mS per side) the noise figure was 8.14 dB
+at ss_hot, against the 8 dB stretch line. The pair's width was held down to
+keep the input match below -10 dB up to 3 GHz. We widened it to 600 um, which
+gives 7.59 dB at ss_hot and 6.92 dB at tt. The differential input match is now
+-14.9 dB at 1 GHz, -13.7 dB at 1.2 GHz and -7.6 dB at 3 GHz.
+
+Source resistor temperature in .noise
+-------------------------------------
+
+Setting ``temp=16.85`` on the bench's 50 ohm source resistors made ngspice 45
+compute their noise at 317 K. A sweep of the instance temperature showed a
+noise temperature of 300.15 K plus the value given, whatever the circuit
+temperature. The noise bench therefore leaves the source resistors at the
+circuit temperature and the measurement refers their share of the output noise
+to 290 K before the noise figure is taken.
+
+Repeated last time point
+------------------------
+
+ngspice writes the last point of a transient twice, which the first version of
+the data reader refused as time that does not increase. The reader now keeps
+the later row of a repeated time point and still refuses time that goes back.

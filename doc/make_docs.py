@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Write the README's results table and doc/error_budget.rst from a whole signoff run."""
+
+import csv
+import datetime
+import re
+import statistics
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "build" / "signoff" / "pinstack"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+TARGET_MA = 40.0
+STEP_PCT = 2.5
+TRIM_LOW, TRIM_HIGH = -20.0, 17.5
+
+
+def fail(message):
+    print(f"make_docs: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def rows():
+    found = []
+    for name in ("signoff/pinstack.limits.toml", "signoff/pinstack.toml"):
+        found += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return found
+
+
+def values():
+    path = RUN / "spec" / "values.csv"
+    if not path.exists():
+        fail(f"{path.relative_to(ROOT)} is missing; run 'make signoff' first")
+    table = defaultdict(list)
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            table[record["row"]].append((record["where"], float(record["value"]), record["netlist"]))
+    return table
+
+
+def verdict():
+    report = (RUN / "report.json").read_text()
+    match = re.search(r'"verdict": "(\w+)"', report)
+    version = re.search(r'"version": "([^"]+)"', report)
+    if not match or not version:
+        fail("report.json has no verdict")
+    return match[1], version[1]
+
+
+def corner_of(where):
+    return where.split()[0]
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def worst(row, numbers):
+    if "min" in row:
+        return min(numbers)
+    return max(numbers)
+
+
+def holds(row, number):
+    return ("min" not in row or number >= row["min"]) and ("max" not in row or number <= row["max"])
+
+
+def results_table(table):
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Status |", "|---" * (len(CORNERS) + 3) + "|"]
+    for row in rows():
+        found = table.get(row["name"], [])
+        cells = []
+        for corner in CORNERS:
+            numbers = [value for where, value, _ in found if corner_of(where) == corner]
+            if not numbers:
+                cells.append("")
+                continue
+            text = f"{worst(row, numbers):.4g}"
+            cells.append(text + (f" (worst of {len(numbers)})" if len(numbers) > 1 else ""))
+        numbers = [value for _, value, _ in found]
+        if not numbers:
+            status = "not measured"
+        else:
+            status = "met" if all(holds(row, number) for number in numbers) else "missed"
+        if row.get("stretch"):
+            status += " (stretch)"
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
+    return "\n".join(lines)
+
+
+def iq_records():
+    """Signed untrimmed and trimmed current of every iq run, by corner and sample."""
+    records = {}
+    for folder in sorted((RUN / "spec" / "iq").iterdir()):
+        log = folder / "command.log"
+        text = log.read_text() if log.exists() else ""
+        numbers = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
+        if "iq_untrimmed_ma" not in numbers or "iq_trimmed_ma" not in numbers:
+            fail(f"{log.relative_to(ROOT)} holds no iq figures")
+        match = re.fullmatch(r"(\w+?)(?:_sample_(\d+))?", folder.name)
+        records[(match[1], int(match[2] or 0))] = (float(numbers["iq_untrimmed_ma"]), float(numbers["iq_trimmed_ma"]),
+                                                     int(float(numbers["trim_code"])))
+    return records
+
+
+def percent(current):
+    return 100.0 * (current - TARGET_MA) / TARGET_MA
+
+
+def spread_table(table, names):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", *(f"     - {corner}" for corner in CORNERS)]
+    for label, nominal_row, sampled_row in names:
+        lines.append(f"   * - {label}")
+        for corner in CORNERS:
+            nominal = [value for where, value, _ in table.get(nominal_row, []) if where == corner]
+            sampled = [value for where, value, _ in table.get(sampled_row, []) if corner_of(where) == corner and "sample" in where]
+            if not nominal or not sampled:
+                fail(f"no {nominal_row} or {sampled_row} figures at {corner}")
+            lines.append(f"     - {nominal[0]:.3g} ({min(sampled):.3g} to {max(sampled):.3g})")
+    return "\n".join(lines)
+
+
+def spread_sentence(table, label, nominal_row, sampled_row, unit):
+    nominal = {where: value for where, value, _ in table[nominal_row] if "sample" not in where}
+    low, high = min(nominal, key=nominal.get), max(nominal, key=nominal.get)
+    shift = 0.0
+    for corner in CORNERS:
+        sampled = [value for where, value, _ in table[sampled_row] if corner_of(where) == corner and "sample" in where]
+        shift = max(shift, max(abs(value - nominal[corner]) for value in sampled))
+    return (f"{label} spreads from {nominal[low]:.3g} {unit} ({low}) to {nominal[high]:.3g} {unit} ({high}) over the "
+            f"corners, while mismatch moves it by at most {shift:.2g} {unit} from its corner's value.")
+
+
+def error_budget(table, run_name):
+    records = iq_records()
+    current_lines = [".. list-table::", "   :header-rows: 1", "",
+                     "   * - Corner", "     - Nominal at code 8", "     - Mismatch mean", "     - Mismatch sigma",
+                     "     - Mismatch range", "     - Mismatch 3 sigma", "     - Codes chosen", "     - Worst after trim"]
+    everything, residuals = [], []
+    for corner in CORNERS:
+        if (corner, 0) not in records:
+            fail(f"no nominal iq run at {corner}")
+        nominal = percent(records[(corner, 0)][0])
+        samples = [percent(untrimmed) for (name, seed), (untrimmed, _, _) in records.items() if name == corner and seed]
+        codes = [code for (name, _), (_, _, code) in records.items() if name == corner]
+        trimmed = [abs(percent(value)) for (name, _), (_, value, _) in records.items() if name == corner]
+        if len(samples) < 2:
+            fail(f"fewer than two mismatch samples at {corner}")
+        everything += samples + [nominal]
+        residuals += trimmed
+        current_lines += [f"   * - {corner}", f"     - {nominal:+.2f} %", f"     - {statistics.mean(samples):+.2f} %",
+                          f"     - {statistics.stdev(samples):.2f} %", f"     - {min(samples):+.2f} to {max(samples):+.2f} %", f"     - {3 * statistics.stdev(samples):.1f} %",
+                          f"     - {min(codes)} to {max(codes)}", f"     - {max(trimmed):.2f} %"]
+    low, high = min(everything), max(everything)
+    need_low, need_high = -high, -low
+    spare_low = (need_low - TRIM_LOW) / STEP_PCT
+    spare_high = (TRIM_HIGH - need_high) / STEP_PCT
+    band = spread_table(table, [("Gain at 1 GHz (dB)", "gain", "gain_mismatch"),
+                                ("Upper band edge (GHz)", "f_high", "f_high_mismatch"),
+                                ("Lower band edge (MHz)", "f_low", "f_low_mismatch")])
+    summary = " ".join(spread_sentence(table, *entry) for entry in (
+        ("The gain at 1 GHz", "gain", "gain_mismatch", "dB"),
+        ("The upper band edge", "f_high", "f_high_mismatch", "GHz"),
+        ("The lower band edge", "f_low", "f_low_mismatch", "MHz")))
+    return f"""Error budget
+============
+
+.. This file is written by doc/make_docs.py from the figures of a whole signoff
+   run. Edit the generator, not this file.
+
+The figures below come from {run_name}. Every bench runs on transistors, with
+the pre-driver, divider and core as schematics with estimated wire loads. The
+corners are tt (3.3 V, 27 C), ss_hot (3.135 V, 85 C), ss_cold (3.135 V, -40 C)
+and ff_cold (3.465 V, -40 C), with the resistor and capacitor corners that the
+kit pairs with them. Mismatch is 20 fixed-seed samples at each corner.
+
+Gain and band edges
+-------------------
+
+Gain and band edges are measured after the trim search, so the spread below is
+what a trimmed part shows. Each cell gives the corner without mismatch and, in
+brackets, the range over its 20 mismatch samples.
+
+{band}
+
+{summary} Process and temperature move the gain mostly through the
+transconductance of the pre-driver pair, which is highest when cold. Mismatch barely moves these figures, because every
+sample is trimmed to its own code before it is measured.
+
+Quiescent current
+-----------------
+
+The output-stage current is the sum of both choke currents, read from a
+power-up transient at code 8 and then at each code in turn. Errors are from
+40 mA.
+
+{chr(10).join(current_lines)}
+
+What the trim must recover
+--------------------------
+
+Over every corner and sample the untrimmed current lies between {low:+.2f} % and
+{high:+.2f} % of 40 mA. The trim spans {TRIM_LOW:+.1f} % to {TRIM_HIGH:+.1f} % of
+the mid-scale current in steps of {STEP_PCT} %, so it must reach {need_low:+.2f} %
+to {need_high:+.2f} %. That leaves {spare_low:.1f} steps below and
+{spare_high:.1f} steps above the worst part. After the search every run lies
+within {max(residuals):.2f} % of 40 mA.
+"""
+
+
+def main():
+    table = values()
+    result, version = verdict()
+    stamp = datetime.datetime.fromtimestamp((RUN / "report.json").stat().st_mtime, datetime.timezone.utc)
+    run_name = f"the run of signoff {version} on signoff/pinstack.toml of {stamp:%Y-%m-%d %H:%M} UTC (verdict {result})"
+
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    block = f"<!-- results begin -->\nFrom {run_name}. Rows with mismatch samples show the worst sample at each corner.\n\n{results_table(table)}\n<!-- results end -->"
+    text, count = re.subn(r"(?s)<!-- results begin -->.*<!-- results end -->", lambda _: block, text)
+    if count != 1:
+        fail("README.md has no results markers")
+    readme.write_text(text)
+    (ROOT / "doc" / "error_budget.rst").write_text(error_budget(table, run_name))
+
+
+if __name__ == "__main__":
+    main()
