@@ -63,6 +63,17 @@ holds each figure to the specification's limits. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list in `signoff/pending`, which CI prints.
 
+## Documents
+
+| File | Content |
+|---|---|
+| `doc/design_review.rst` | faults found in the plan before design, their fixes and the runs that cover them |
+| `doc/error_budget.rst` | spread of gain, band edges and quiescent current over corners and mismatch, and what the trim recovers |
+| `doc/failure_notes.rst` | each design failure met so far, with its cause and fix |
+
+What is not built or not met yet is listed, with its reason, in
+`signoff/pending`.
+
 ## Results
 
 The table is written by `doc/make_docs.py` (`make docs`) from the values of the
