@@ -4,7 +4,7 @@ Error budget
 .. This file is written by doc/make_docs.py from the figures of a whole signoff
    run. Edit the generator, not this file.
 
-The figures below come from the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-20 18:31 UTC (verdict OPEN). Every bench runs on transistors, with
+The figures below come from the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-20 18:36 UTC (verdict OPEN). Every bench runs on transistors, with
 the pre-driver, divider and core as schematics with estimated wire loads. The
 corners are tt (3.3 V, 27 C), ss_hot (3.135 V, 85 C), ss_cold (3.135 V, -40 C)
 and ff_cold (3.465 V, -40 C), with the resistor and capacitor corners that the
@@ -72,7 +72,7 @@ power-up transient at code 8 and then at each code in turn. Errors are from
      - 7 to 11
      - 1.22 %
    * - ss_hot
-     - -4.59 %
+     - -4.60 %
      - -4.52 %
      - 2.35 %
      - -9.58 to -0.96 %
@@ -83,7 +83,7 @@ power-up transient at code 8 and then at each code in turn. Errors are from
      - -3.72 %
      - -3.72 %
      - 2.97 %
-     - -10.27 to +0.56 %
+     - -10.28 to +0.55 %
      - 8.9 %
      - 7 to 12
      - 1.14 %
@@ -99,9 +99,9 @@ power-up transient at code 8 and then at each code in turn. Errors are from
 What the trim must recover
 --------------------------
 
-Over every corner and sample the untrimmed current lies between -10.27 % and
+Over every corner and sample the untrimmed current lies between -10.28 % and
 +4.99 % of 40 mA. The trim spans -20.0 % to +17.5 % of
 the mid-scale current in steps of 2.5 %, so it must reach -4.99 %
-to +10.27 %. That leaves 6.0 steps below and
+to +10.28 %. That leaves 6.0 steps below and
 2.9 steps above the worst part. After the search every run lies
 within 1.22 % of 40 mA.

@@ -54,7 +54,7 @@ the mirror's feed keeps the replica current off until vg2 is above about 1 V,
 one PMOS clamp holds the replica drain within a threshold of vg2, a second one
 bypasses the M2 slice past about 1.5 V, and 1 pF on the slices' middle node
 stops the clamp's gate-to-well coupling from lifting it. The powerup bench now
-reads at most 1.40 V of VDS at every corner.
+reads at most 1.58 V of VDS (ss_cold) in the whole signoff run.
 
 Noise figure over the stretch line
 ----------------------------------
