@@ -13,8 +13,10 @@ setup:
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# the open items are printed after the verdict, whatever it is
 signoff:
-	signoff run $(CONFIG)
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff
 
