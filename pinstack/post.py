@@ -346,34 +346,24 @@ def bench_loop(options):
 
 # Command line
 
-def positive_float(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
-    if not (math.isfinite(value) and value > 0):
-        raise argparse.ArgumentTypeError(f"'{text}' must be positive")
-    return value
+def checked(convert, kind, test, complaint):
+    """An argparse type that converts, then refuses values that fail the test."""
+
+    def parse(text):
+        try:
+            value = convert(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"'{text}' is not {kind}") from None
+        if not test(value):
+            raise argparse.ArgumentTypeError(f"'{text}' {complaint}")
+        return value
+
+    return parse
 
 
-def count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"'{text}' must be at least 1")
-    return value
-
-
-def finite_float(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"'{text}' is not finite")
-    return value
+positive_float = checked(float, "a number", lambda value: math.isfinite(value) and value > 0, "must be positive")
+count = checked(int, "a whole number", lambda value: value >= 1, "must be at least 1")
+finite_float = checked(float, "a number", math.isfinite, "is not finite")
 
 
 def build_parser():

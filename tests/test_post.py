@@ -8,6 +8,7 @@ import pytest
 from scipy.optimize import brentq
 
 from pinstack import post
+from signals import stepped_tanh
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -48,17 +49,7 @@ def write_wrdata(path, names, columns):
 
 def sweep(freq, steps, step_cycles, start, points_per_cycle=40, seed=7):
     """Stepped 1 dB tone through a tanh limiter on an uneven time grid."""
-    rng = np.random.default_rng(seed)
-    period = 1 / freq
-    stop = start + steps * step_cycles * period
-    count = int(points_per_cycle * stop / period)
-    time = np.concatenate(([0.0], np.cumsum(rng.uniform(0.5, 1.5, count))))
-    time *= stop / time[-1]
-    step = np.clip(np.floor((time - start) / (step_cycles * period)), 0, steps - 1)
-    amplitude = np.where(time >= start, 0.02 * 10 ** (step / 20), 0.0)
-    vin = amplitude * np.sin(2 * np.pi * freq * time)
-    vout = 0.5 * np.tanh(8 * vin / 0.5)
-    return time, vin, vout
+    return stepped_tanh(freq, steps, step_cycles, start, points_per_cycle=points_per_cycle, seed=seed)
 
 
 def sweep_options(freq, steps, step_cycles, read_cycles, start):
