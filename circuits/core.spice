@@ -6,7 +6,7 @@
 .param adm={int((nfm+1)/2)*wf*0.29} asm={int((nfm+2)/2)*wf*0.29}
 .param pdm={2*int((nfm+1)/2)*(wf+0.29)} psm={2*int((nfm+2)/2)*(wf+0.29)}
 
-* stack, 20 mA at about 0.85 V of VGS
+* stack, 20 mA each at about 0.87 V of VGS
 xm1 n1 g1 vss vss sky130_fd_pr__nfet_01v8 w={wm} l=0.15 nf={nfm} ad={adm} as={asm} pd={pdm} ps={psm}
 xm2 n2 g2 n1 vss sky130_fd_pr__nfet_01v8 w={wm} l=0.15 nf={nfm} ad={adm} as={asm} pd={pdm} ps={psm}
 xm3 out g3 n2 n2 sky130_fd_pr__nfet_01v8 w={wm} l=0.15 nf={nfm} ad={adm} as={asm} pd={pdm} ps={psm}
@@ -16,7 +16,9 @@ xm3 out g3 n2 n2 sky130_fd_pr__nfet_01v8 w={wm} l=0.15 nf={nfm} ad={adm} as={asm
 * estimated capacitor (800 um2, 150 um of edge).
 cdeepwell n2 vdd 140f
 
-* gate caps for equal thirds of the swing, equation 3.10 with C_gd
+* Gate caps for equal thirds of the swing. The start was equation 3.10, with C_gd,
+* of A Fully Differential, Wide Band, 4-Stacked RF Driver for Photonic Modulators
+* (section 3.2); the values were then set in the stress bench.
 xc2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xc3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 

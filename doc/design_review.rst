@@ -33,8 +33,8 @@ that covers it.
        18.5 dB at 1.2 GHz at tt), so the upper edge taken from the peak falls
        to 80 MHz.
      - serious
-     - Cfb sized for Rf Cfb in the nanoseconds (29 pF), Cc of 29 pF. Band
-       edges are taken 3 dB below the largest gain from 1 MHz to 20 GHz.
+     - Cfb of 29 pF with Rf of 355 ohm (10 ns), and Cc of 45 pF. Band edges
+       are taken 3 dB below the largest gain from 1 MHz to 20 GHz.
      - ac rows gain, f_high and f_low at every corner, and the planted fault
        that builds Cfb at 5 pF
    * - R3
@@ -57,8 +57,9 @@ that covers it.
      - C2 and C3 sized from C_gs alone put 54 % of the swing on M1 at slow gm,
        and VDS1 reaches 1.66 V.
      - moderate
-     - C2 and C3 from the full form of equation 3.10 of the stacked-driver
-       thesis, then set by simulation for equal thirds.
+     - C2 and C3 from the full form of equation 3.10 of A Fully Differential,
+       Wide Band, 4-Stacked RF Driver for Photonic Modulators (section 3.2),
+       then set by simulation for equal thirds.
      - stress rows, and the swing shares that the stress bench prints
    * - R6
      - With bodies at VSS, VBS3 reaches -3.0 V at the swing peak, outside the
@@ -70,8 +71,8 @@ that covers it.
      - A 35 mS pair can't meet the noise figure, and ngspice heats the 50 ohm
        source to the corner temperature, which flatters the figure when hot.
      - moderate (stretch row)
-     - About 55 mS per side in the pre-driver. The noise figure refers the
-       source resistors' share to 290 K.
+     - A 600 um pre-driver pair (about 50 mS per side). The noise figure
+       refers the source resistors' share to 290 K.
      - nf row at every corner
    * - R8
      - tone.gain_db against the generator EMF reads 6 dB below the gain at the
