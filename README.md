@@ -55,7 +55,7 @@ make check
 `make check` runs the pytest suite and then `signoff run signoff/pinstack.toml`,
 and prints the open items of `signoff/pending` after the verdict. CI runs
 `.ci/run`, which installs what the project uses and then runs `make check`. On
-8 cores the whole of `make check` took 124 s in the last CI run on a clean clone,
+8 cores the whole of `make check` took 128 s in the last CI run on a clean clone,
 against a budget of 30 minutes.
 `make sim BENCH=p1db CORNER=ss_hot` runs one bench at one corner while
 designing.
