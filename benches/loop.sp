@@ -5,7 +5,7 @@
 
 * test current into vb1, and an AC short for the follower gate in the second run
 iloop 0 xdut.xcore.vb1 dc 0 ac 1
-cloop xdut.xcore.xbias.nrep 0 1e-18
+cloop xdut.xcore.nrep 0 1e-18
 
 .control
 ac dec 40 1k 10g

@@ -1,7 +1,7 @@
 * terminals of every 1.8 V device, as listed in stress_devices.txt
 .control
 set device_nodes = ( outp outn
-+ xdut.xcore.xarmp.n1 xdut.xcore.xarmp.n2 xdut.xcore.xarmp.g1 xdut.xcore.xarmp.g2 xdut.xcore.xarmp.g3
-+ xdut.xcore.xarmn.n1 xdut.xcore.xarmn.n2 xdut.xcore.xarmn.g1 xdut.xcore.xarmn.g2 xdut.xcore.xarmn.g3
-+ xdut.xcore.xbias.nstack xdut.xcore.xbias.nrep xdut.xcore.vb1 xdut.vg2 )
++ xdut.xcore.n1p xdut.xcore.n2p xdut.xcore.g1p xdut.xcore.g2p xdut.xcore.g3p
++ xdut.xcore.n1n xdut.xcore.n2n xdut.xcore.g1n xdut.xcore.g2n xdut.xcore.g3n
++ xdut.xcore.nstack xdut.xcore.nrep xdut.xcore.vb1 xdut.vg2 )
 .endc
