@@ -4,8 +4,9 @@ PYTHON ?= python3
 CONFIG := signoff/pinstack.toml
 BENCH ?= ac
 CORNER ?= tt
+JOBS ?= 2
 
-.PHONY: setup test signoff check sim lock docs clean
+.PHONY: setup test signoff check sim lock docs schematic-figures crossings clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
@@ -29,6 +30,24 @@ lock:
 
 docs:
 	$(PYTHON) doc/make_docs.py
+
+# the whole-driver benches on the core's schematic, for the error budget's comparison
+schematic-figures:
+	signoff sim -j $(JOBS) --out build/schematic --schematic --samples 0 $(CONFIG) \
+	  ac sp p1db stress noise
+
+# the crossings of the specification's ranges, outside CI; every run is kept, misses too
+CROSSINGS := ss_cold_hv ff_hot_lv ss_low_rc ff_high_rc sf_hot_lv fs_cold_hv
+CROSSING_BENCHES := block_predriver block_core block_divider iq loop ac sp p1db stress noise
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  echo "crossing $$corner"; \
+	  signoff sim -j $(JOBS) --out build/crossings/$$corner benches/crossings.toml \
+	    $(CROSSING_BENCHES) --corner $$corner --samples 0 > build/crossings/$$corner.log 2>&1; \
+	  echo "exit $$?" >> build/crossings/$$corner.log; \
+	done
+	$(PYTHON) doc/make_crossings.py
 
 clean:
 	rm -rf build spec

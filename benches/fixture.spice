@@ -3,6 +3,7 @@
 
 * defaults, overridden by a deck's later .param
 .param vstart={vdd} tramp=1n
+.param lbond=0.5n cpad=150f
 
 * board supply and the IP's supply path
 vsupply board 0 dc {vdd} pwl(0 {vstart} {tramp} {vdd})
@@ -34,9 +35,9 @@ rchoken choken_l outn 1
 rchokeqn choken outn 188k
 
 * pads and bond wires
-cpadp outp 0 150f
-cpadn outn 0 150f
-lbondp outp loadp 0.5n
-lbondn outn loadn 0.5n
+cpadp outp 0 {cpad}
+cpadn outn 0 {cpad}
+lbondp outp loadp {lbond}
+lbondn outn loadn {lbond}
 
 xdut inp inn outp outn iref trim3 trim2 trim1 trim0 vdd 0 pinstack

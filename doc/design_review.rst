@@ -98,3 +98,94 @@ that covers it.
        runs at the chosen code. Code 8 is kept only for the untrimmed figure.
      - p1db_trimmed and stress_trimmed rows (project), which hold the
        current at the code each bench ran at within 5 % of 40 mA
+
+Review of the whole driver on the schematic
+-------------------------------------------
+
+The first complete driver was then read as netlists and waveforms, run at the
+crossings of the specification's ranges and with the package varied, and the
+next two work items were read against the kit and signoff's rules. Cases C1 to
+C9 came out of that. The fixes below were made while the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The noise figure and the gain move with the crossings, and the error
+       budget stated neither. At ff, 85 C, 3.135 V with low resistors and
+       capacitors the noise figure is 8.60 dB, and the gain runs from 15.96 to
+       22.78 dB over the crossings.
+     - moderate (stretch row; the gain row holds)
+     - Block benches and `make crossings` at six crossings, written to
+       doc/crossings.rst. The error budget states the gain spread and the
+       noise figure there. The ff crossing is kept as a stretch row with `at`;
+       the slow, low-RC crossing, which no locked corner reproduces, is listed
+       with its figure.
+     - doc/crossings.rst, the nf_ff_hot row (project, stretch), the pending
+       list
+   * - C2
+     - K is unchanged by a lossless pad or bond wire, and mu sits at 1.06 to
+       1.08 at every corner, so neither says anything about the package.
+     - moderate
+     - The fixture takes the bond wire and pad as parameters. K and mu are
+       also judged with the bond wire at 0.3 and 1 nH and the pad at 100 and
+       300 fF.
+     - k_package and mu_package rows (project), every corner
+   * - C3
+     - The core's schematic held ideal capacitors (wire loads and an estimated
+       140 fF p-well to deep n-well junction), which LVS refuses.
+     - serious for the layout
+     - Both are gone from the core's schematic. The extracted core carries its
+       wiring capacitance and the junction as Magic's overlap capacitance
+       between the p-well and the deep n-well (doc/layout.rst).
+     - core LVS; ac and stress at tt with and without the junction
+       (doc/layout.rst)
+   * - C4
+     - The stack is held to 1.8 V only up to compression. At ss_cold, 3.465 V
+       and 50 MHz M3 reaches 1.86 V about 4 dB past it.
+     - moderate (outside the specification's row)
+     - The datasheet gives an absolute maximum input level from a stress
+       sweep run past compression.
+     - the datasheet (pending)
+   * - C5
+     - The two M3 devices have their bodies on different sources, so
+       interleaving them puts two isolated p-wells in one deep n-well.
+     - serious
+     - Each M3 is split in two halves in four deep n-wells, A B B A; M1 and M2
+       are interdigitated with the replica slices at the centroid.
+     - core DRC and LVS
+   * - C6
+     - Parking a row that the extraction misses in the pending list would
+       contradict the rule that a row once met fails CI when missed.
+     - serious
+     - Every row met on the schematic was run on the extracted core before the
+       layout went into the whole-driver configuration.
+     - every row, extracted
+   * - C7
+     - The Rf loop of each arm was shown stable only by K and mu at the ports,
+       which cannot see an oscillation of the stacked gates inside the loop.
+     - serious
+     - A loop bench breaks the loop between Rf and Cfb and measures it by
+       Tian's method, in differential and common mode.
+     - rf_loop and rf_loop_package rows (project), every corner
+   * - C8
+     - Extraction writes one device per finger, about 700 MOS against about
+       40, and the whole run would pass 30 minutes.
+     - serious
+     - The project's own extraction merges parallel fingers and is given to
+       signoff as the core's extracted netlist.
+     - CI wall time, recorded in the README
+   * - C9
+     - `at` sets only temperature, supply and parameters, so most crossings
+       cannot be kept as rows, and a layout fault must be rebuilt in signoff's
+       copy of the project.
+     - moderate
+     - Crossings that a locked corner reproduces with `at` became rows; the
+       rest are listed. The layout fault's entry rebuilds the layout.
+     - doc/crossings.rst, the layout fault

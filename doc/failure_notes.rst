@@ -81,3 +81,48 @@ Repeated last time point
 ngspice writes the last point of a transient twice, which the first version of
 the data reader refused as time that does not increase. The reader now keeps
 the later row of a repeated time point and still refuses time that goes back.
+
+M1 over 1.8 V in the core alone
+-------------------------------
+
+The core's own stress bench drives the core through the pre-driver's 92 ohm
+output resistance from a linear source. Without the pre-driver's compression in
+front of it, the core reaches its own 1-dB point about 2 dB higher than the
+whole driver does, and at ff_cold and 50 MHz M1 then peaked at 1.806 V of VDS.
+M1 also has the largest DC drop of the stack at ff_cold (1.25 V), because fast
+cold devices need the least VGS under vg2. We lowered vg2 from 0.6245 to 0.610
+of VDD, which moves about 50 mV of DC drop from M1 to M2. The core alone then
+peaks at 1.757 V (ff_cold, M1) and 1.743 V (ss_cold, M3) on the schematic, and
+every whole-driver row still holds at the four corners.
+
+Noise figure at the hot, low-resistance crossings
+-------------------------------------------------
+
+The crossings run gave 8.60 dB at ff, 85 C, 3.135 V and 8.87 dB at ss, 85 C,
+3.135 V, both with low resistors and capacitors, against the 8 dB stretch line.
+A breakdown of the .noise contributions at the slow crossing puts about a third
+of the output noise in the pre-driver pair, a quarter in the on-chip 50 ohm
+terminations, which low resistors make noisier, and most of the rest in the
+pre-driver loads, M1 and Rf. A trial with a 20 mA tail and 150 ohm loads
+lowered the two figures by only 0.25 to 0.3 dB (8.55 and 8.32 dB) for 16 mW
+more, so it was not kept. The terminations set a floor of about 3.5 dB at
+85 C on their own.
+
+Antiphase injection in the Rf-loop bench
+----------------------------------------
+
+The first run of the Rf-loop bench at tt showed a differential loop gain of
+arm n that never reached 1. The differential runs inject -1 V and -1 A into
+arm n, and Tian's formula assumes a unit injection, so arm n's records came out
+with the wrong sign. The bench now divides each arm's records by its own
+injection before the formula, and a test with a known loop gain injected in
+antiphase covers it.
+
+Rf loop crossing near the bottom of the sweep
+---------------------------------------------
+
+The Rf loop is AC coupled through Cfb and Cc, so its gain is band-pass and
+crosses unity twice. The lower crossing lies at 3 to 4 MHz, close to the 1 MHz
+start of the first sweep. The sweep now starts at 100 kHz, and the measurement
+refuses a loop that is already above unity at the bottom of the sweep instead
+of reading a margin there.

@@ -12,6 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "pinstack"
+SCHEMATIC_RUN = ROOT / "build" / "schematic"
+CROSSINGS = ROOT / "build" / "crossings"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 TARGET_MA = 40.0
 STEP_PCT = 2.5
@@ -30,10 +32,10 @@ def rows():
     return found
 
 
-def values():
-    path = RUN / "spec" / "values.csv"
+def values(run=RUN, command="make signoff"):
+    path = run / "spec" / "values.csv"
     if not path.exists():
-        fail(f"{path.relative_to(ROOT)} is missing; run 'make signoff' first")
+        fail(f"{path.relative_to(ROOT)} is missing; run '{command}' first")
     table = defaultdict(list)
     with open(path, newline="") as stream:
         for record in csv.DictReader(stream):
@@ -139,6 +141,70 @@ def spread_sentence(table, label, nominal_row, sampled_row, unit):
             f"corners, while mismatch moves it by at most {shift:.2g} {unit} from its corner's value.")
 
 
+def crossing_tables():
+    """Row values of every crossing run, by corner."""
+    corners = [corner["name"] for corner in tomllib.loads((ROOT / "benches" / "crossings.toml").read_text())["corner"]]
+    found = {}
+    for corner in corners:
+        found[corner] = {row: [value for _, value, _ in entries]
+                         for row, entries in values(CROSSINGS / corner, "make crossings").items()}
+    return found
+
+
+def crossing_section(table):
+    crossings = crossing_tables()
+    gains = {corner: rows["gain"][0] for corner, rows in crossings.items() if rows.get("gain")}
+    noise = {corner: rows["nf"][0] for corner, rows in crossings.items() if rows.get("nf")}
+    locked = {where: value for where, value, _ in table["gain"]}
+    if not gains or not noise:
+        fail("the crossing runs hold no gain or nf figures")
+    every = {**locked, **gains}
+    low, high = min(every, key=every.get), max(every, key=every.get)
+    worst_noise = max(noise, key=noise.get)
+    return f"""Crossings
+---------
+
+The crossings of the specification's ranges (doc/crossings.rst) widen these
+spreads. Over the locked corners and the crossings together the gain at 1 GHz
+runs from {every[low]:.2f} dB ({low}) to {every[high]:.2f} dB ({high}), a spread
+of {every[high] - every[low]:.1f} dB, against {max(locked.values()) - min(locked.values()):.1f} dB over the locked corners
+alone. The low end comes with low resistors, whose pre-driver loads give less
+gain, and heat. The high end comes with high resistors and cold, fast
+transistors. The noise figure is worst at {worst_noise}, {noise[worst_noise]:.2f} dB
+against the 8 dB stretch line, because low resistors and heat lower the
+pre-driver's gain, so the stack's noise counts for more.
+"""
+
+
+def comparison_section(table):
+    schematic = values(SCHEMATIC_RUN, "make schematic-figures")
+    names = [("Gain at 1 GHz (dB)", "gain"), ("Upper band edge (GHz)", "f_high"), ("Lower band edge (MHz)", "f_low"),
+             ("Output 1-dB compression (dBm)", "op1db"), ("Smallest K", "k"), ("Smallest mu", "mu"),
+             ("Peak VDS at compression, 3.465 V (V)", "stress_vds"), ("Noise figure (dB)", "nf")]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", *(f"     - {corner}" for corner in CORNERS)]
+    for label, row in names:
+        lines.append(f"   * - {label}")
+        for corner in CORNERS:
+            drawn = [(value, netlist) for where, value, netlist in table.get(row, []) if corner_of(where) == corner
+                     and "sample" not in where]
+            plain = [value for where, value, _ in schematic.get(row, []) if corner_of(where) == corner
+                     and "sample" not in where]
+            if not drawn or not plain:
+                fail(f"no {row} figure at {corner} in one of the two runs")
+            lines.append(f"     - {plain[0]:.4g} / {drawn[0][0]:.4g}")
+    kinds = sorted({netlist for entries in table.values() for _, _, netlist in entries})
+    return f"""Schematic and extracted core
+----------------------------
+
+Each cell gives the figure with the core as its schematic (left) and as its
+extracted layout (right), at the corner without mismatch. The schematic figures
+come from `make schematic-figures`, which runs the same benches with signoff's
+--schematic switch; the netlists of the whole run are: {", ".join(kinds)}.
+
+{chr(10).join(lines)}
+"""
+
+
 def error_budget(table, run_name):
     records = iq_records()
     current_lines = [".. list-table::", "   :header-rows: 1", "",
@@ -195,6 +261,8 @@ brackets, the range over its 20 mismatch samples.
 transconductance of the pre-driver pair, which is highest when cold. Mismatch barely moves these figures, because every
 sample is trimmed to its own code before it is measured.
 
+{crossing_section(table)}
+{comparison_section(table)}
 Quiescent current
 -----------------
 

@@ -133,6 +133,85 @@ def loop_figures(freq, loop_gain):
     }
 
 
+def tian_loop_gain(vx_voltage, ix_voltage, vx_current, ix_current):
+    """Loop gain at a break from a voltage and a current injection (Tian's method).
+
+    The probe is a voltage source with its positive node at x and a current
+    source into x. vx and ix are v(x) and the source's branch current, first
+    with 1 V from the voltage source alone, then with 1 A from the current
+    source alone. Negative feedback gives a positive loop gain.
+    """
+    vx_voltage, ix_voltage, vx_current, ix_current = (
+        np.asarray(vector, dtype=complex)
+        for vector in (vx_voltage, ix_voltage, vx_current, ix_current)
+    )
+    if not vx_voltage.shape == ix_voltage.shape == vx_current.shape == ix_current.shape:
+        raise MeasureError("the four injection records differ in length")
+    _require_finite("injection record", vx_voltage, ix_voltage, vx_current, ix_current)
+    determinant = 2.0 * (ix_voltage * vx_current - vx_voltage * ix_current) + vx_voltage + ix_current
+    with np.errstate(divide="ignore", invalid="ignore"):
+        loop_gain = determinant / (1.0 - determinant)
+    if not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("the injection records give no finite loop gain")
+    return loop_gain
+
+
+def loop_margins(freq, loop_gain, ac_coupled=False):
+    """Phase margin at every unity crossing of a loop gain that may be band-pass.
+
+    The phase is referred to its value where the gain peaks, which must be
+    near 0 deg for negative feedback. The margin at a crossing is
+    180 deg less the phase's distance from that reference. An AC-coupled
+    loop must start below unity, so that its lower crossing is in the sweep.
+    """
+    freq = _require_increasing("frequency", freq)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if loop_gain.shape != freq.shape:
+        raise MeasureError("loop gain and frequency differ in length")
+    _require_finite("loop gain", loop_gain)
+    if np.any(loop_gain == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+
+    magnitude = np.abs(loop_gain)
+    peak = int(np.argmax(magnitude))
+    if magnitude[peak] <= 1.0:
+        raise MeasureError(f"loop gain magnitude never exceeds 1 (largest {magnitude[peak]:.3g})")
+    if ac_coupled and magnitude[0] >= 1.0:
+        raise MeasureError(
+            f"loop gain is already {magnitude[0]:.3g} at {freq[0]:g} Hz, the bottom of the sweep"
+        )
+    if magnitude[-1] >= 1.0:
+        raise MeasureError(
+            f"loop gain is still {magnitude[-1]:.3g} at {freq[-1]:g} Hz, the top of the sweep"
+        )
+
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360.0 * np.round(phase[peak] / 360.0)
+    if abs(phase[peak]) > 90.0:
+        raise MeasureError(
+            f"loop gain phase at its peak ({freq[peak]:g} Hz) is {phase[peak]:.1f} deg, "
+            "expected near 0 deg for negative feedback"
+        )
+
+    log_mag = np.log10(magnitude)
+    above = log_mag > 0
+    crossings = []
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        where = _cross_log(freq[index], freq[index + 1], log_mag[index], log_mag[index + 1], 0.0)
+        at = np.interp(np.log10(where), np.log10(freq[index : index + 2]), phase[index : index + 2])
+        crossings.append((where, float(180.0 - abs(at))))
+
+    upper_hz, upper_margin = crossings[-1]
+    return {
+        "pm_deg": min(margin for _, margin in crossings),
+        "ugf_hz": upper_hz,
+        "pm_upper_deg": upper_margin,
+        "peak_db": float(db20(magnitude[peak])),
+        "peak_hz": float(freq[peak]),
+        "crossings": crossings,
+    }
+
+
 # Stability
 
 def rollett_k(s):

@@ -344,6 +344,41 @@ def bench_loop(options):
     ]
 
 
+def bench_rfloop(options):
+    figures = {}
+    worst = []
+    for mode in options.mode or ("dm", "cm"):
+        records = {}
+        for injection in ("v", "i"):
+            path = run_path(f"{options.prefix}_{mode}_{injection}.txt")
+            records[injection] = (path, *read_wrdata(path, "frequency"))
+        (path_v, freq, vectors_v), (path_i, freq_i, vectors_i) = records["v"], records["i"]
+        if freq.shape != freq_i.shape or not np.allclose(freq, freq_i, rtol=1e-6):
+            raise MeasureError(f"{path_v} and {path_i} are not on the same frequencies")
+
+        margins = []
+        for arm in options.arm or ("p", "n"):
+            loop_gain = measure.tian_loop_gain(
+                complex_vector(vectors_v, f"vx_{arm}", path_v),
+                complex_vector(vectors_v, f"ix_{arm}", path_v),
+                complex_vector(vectors_i, f"vx_{arm}", path_i),
+                complex_vector(vectors_i, f"ix_{arm}", path_i),
+            )
+            result = measure.loop_margins(freq, loop_gain, ac_coupled=True)
+            for where, margin in result["crossings"]:
+                options.notes.append(
+                    f"rfloop: {mode} arm {arm} crosses unity at {where / 1e6:.4g} MHz, margin {margin:.2f} deg"
+                )
+            margins.append(result)
+        # the arm with the smaller margin stands for the mode
+        result = min(margins, key=lambda item: item["pm_deg"])
+        figures[f"pm_{mode}_deg"] = result["pm_deg"]
+        figures[f"ugf_{mode}_ghz"] = result["ugf_hz"] / 1e9
+        figures[f"peak_{mode}_db"] = result["peak_db"]
+        worst.append(result["pm_deg"])
+    return [("pm_deg", min(worst))] + list(figures.items())
+
+
 # Command line
 
 def checked(convert, kind, test, complaint):
@@ -424,6 +459,12 @@ def build_parser():
     loop = benches.add_parser("loop")
     loop.add_argument("--file", default="loop.txt")
     loop.set_defaults(handler=bench_loop)
+
+    rfloop = benches.add_parser("rfloop")
+    rfloop.add_argument("--prefix", default="rfloop")
+    rfloop.add_argument("--mode", action="append", choices=("dm", "cm"))
+    rfloop.add_argument("--arm", action="append", choices=("p", "n"))
+    rfloop.set_defaults(handler=bench_rfloop)
 
     return parser
 

@@ -1,0 +1,13 @@
+* pinstack block_predriver: pre-driver gain, pins to the core's input, and its band edges
+.include fixture.spice
+.include load.spice
+.include trim.spice
+
+.control
+ac dec 40 10k 20g
+let gain = (v(xdut.drivep) - v(xdut.driven))/(v(inp) - v(inn))
+set wr_singlescale
+set wr_vecnames
+wrdata predriver.txt gain
+.endc
+.end

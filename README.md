@@ -19,6 +19,49 @@ INN --[                    ]--+   (diff pair)  --Cc--+-- stack B  |
                           divider   +--- bias: replica loop, 4-bit trim <-- IREF, TRIM[3:0]
 ```
 
+## Results
+
+The table is written by `doc/make_docs.py` (`make docs`) from the values of the
+last whole sign-off run. Every figure comes from transistor-level simulation of the
+schematic (no block is drawn yet).
+
+<!-- results begin -->
+From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-20 18:36 UTC (verdict OPEN). Rows with mismatch samples show the worst sample at each corner.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| gain | ≥ 12 dB | 18.92 | 18.41 | 21.34 | 20.26 | met |
+| f_high | ≥ 1.2 GHz | 5.564 | 4.722 | 5.356 | 7.469 | met |
+| f_low | ≤ 50 MHz | 21.07 | 16.35 | 18.55 | 30.47 | met |
+| op1db | ≥ 8 dBm | 13.42 | 13.45 | 14.13 | 12.52 | met |
+| k | ≥ 1 | 4.123 | 3.147 | 2.631 | 4.647 | met |
+| mu | ≥ 1 | 1.072 | 1.068 | 1.068 | 1.072 | met |
+| bias_loop | ≥ 45 deg | 79.98 | 80.11 | 79.23 | 78.7 | met |
+| stress_vds | ≤ 1.8 V | 1.559 | 1.554 | 1.649 | 1.601 | met |
+| stress_vgs | ≤ 1.8 V | 1.155 | 1.224 | 1.233 | 1.056 | met |
+| stress_vdg | ≤ 1.8 V | 0.9088 | 0.8932 | 0.8758 | 0.9797 | met |
+| iq_trimmed | ≤ 5 % | 1.202 | 0.6039 | 0.3302 | 0.2196 | met |
+| iq_trimmed_mismatch | ≤ 5 % | 1.216 (worst of 20) | 1.115 (worst of 20) | 1.142 (worst of 20) | 1.211 (worst of 20) | met |
+| iq_untrimmed | ≤ 5 % | 7.509 (worst of 20) | 9.58 (worst of 20) | 10.28 (worst of 20) | 8.105 (worst of 20) | missed (stretch) |
+| power | ≤ 330 mW | 211.8 |  |  |  | met |
+| function_typical | ≥ 12 dB | 18.87 |  |  |  | met |
+| function | ≥ 12 dB | 18.87 | 18.36 | 21.27 | 20.19 | met |
+| model_gain | ≤ 0.5 dB |  |  |  |  | not measured |
+| oip3 | ≥ 18 dBm |  |  |  |  | not measured (stretch) |
+| nf | ≤ 8 dB | 6.917 | 7.587 | 5.3 | 6.076 | met (stretch) |
+| stress_vbs | ≤ 1.95 V | 1.559 | 1.537 | 1.51 | 1.601 | met |
+| powerup_vds | ≤ 1.8 V | 1.402 | 1.421 | 1.579 | 1.382 | met |
+| powerup_vgs | ≤ 1.8 V | 1.036 | 1.052 | 1.11 | 1.032 | met |
+| powerup_vdg | ≤ 1.8 V | 1.008 | 0.9861 | 1.11 | 1.032 | met |
+| powerup_vbs | ≤ 1.95 V | 1.157 | 1.09 | 1.077 | 1.244 | met |
+| p1db_trimmed | ≤ 5 % | 1.119 | 0.6643 | 0.4172 | 0.3195 | met |
+| p1db_start | ≤ 1 % | 0.04752 | 0.0502 | 0.08432 | 0.0293 | met |
+| stress_trimmed | ≤ 5 % | 0.0228 | 0.08375 | 0.1986 | 0.3195 | met |
+| gain_mismatch | ≥ 12 dB | 18.83 (worst of 20) | 18.36 (worst of 20) | 21.27 (worst of 20) | 20.18 (worst of 20) | met |
+| f_high_mismatch | ≥ 1.2 GHz | 5.509 (worst of 20) | 4.701 (worst of 20) | 5.332 (worst of 20) | 7.441 (worst of 20) | met |
+| f_low_mismatch | ≤ 50 MHz | 21.17 (worst of 20) | 16.45 (worst of 20) | 18.65 (worst of 20) | 30.65 (worst of 20) | met |
+<!-- results end -->
+
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 3.135 to 3.465 V, ground |
@@ -78,45 +121,3 @@ failed is on the pending list in `signoff/pending`, which CI prints.
 What is not built or not met yet is listed, with its reason, in
 `signoff/pending`.
 
-## Results
-
-The table is written by `doc/make_docs.py` (`make docs`) from the values of the
-last whole sign-off run. Every figure comes from transistor-level simulation of the
-schematic (no block is drawn yet).
-
-<!-- results begin -->
-From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-20 18:36 UTC (verdict OPEN). Rows with mismatch samples show the worst sample at each corner.
-
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| gain | ≥ 12 dB | 18.92 | 18.41 | 21.34 | 20.26 | met |
-| f_high | ≥ 1.2 GHz | 5.564 | 4.722 | 5.356 | 7.469 | met |
-| f_low | ≤ 50 MHz | 21.07 | 16.35 | 18.55 | 30.47 | met |
-| op1db | ≥ 8 dBm | 13.42 | 13.45 | 14.13 | 12.52 | met |
-| k | ≥ 1 | 4.123 | 3.147 | 2.631 | 4.647 | met |
-| mu | ≥ 1 | 1.072 | 1.068 | 1.068 | 1.072 | met |
-| bias_loop | ≥ 45 deg | 79.98 | 80.11 | 79.23 | 78.7 | met |
-| stress_vds | ≤ 1.8 V | 1.559 | 1.554 | 1.649 | 1.601 | met |
-| stress_vgs | ≤ 1.8 V | 1.155 | 1.224 | 1.233 | 1.056 | met |
-| stress_vdg | ≤ 1.8 V | 0.9088 | 0.8932 | 0.8758 | 0.9797 | met |
-| iq_trimmed | ≤ 5 % | 1.202 | 0.6039 | 0.3302 | 0.2196 | met |
-| iq_trimmed_mismatch | ≤ 5 % | 1.216 (worst of 20) | 1.115 (worst of 20) | 1.142 (worst of 20) | 1.211 (worst of 20) | met |
-| iq_untrimmed | ≤ 5 % | 7.509 (worst of 20) | 9.58 (worst of 20) | 10.28 (worst of 20) | 8.105 (worst of 20) | missed (stretch) |
-| power | ≤ 330 mW | 211.8 |  |  |  | met |
-| function_typical | ≥ 12 dB | 18.87 |  |  |  | met |
-| function | ≥ 12 dB | 18.87 | 18.36 | 21.27 | 20.19 | met |
-| model_gain | ≤ 0.5 dB |  |  |  |  | not measured |
-| oip3 | ≥ 18 dBm |  |  |  |  | not measured (stretch) |
-| nf | ≤ 8 dB | 6.917 | 7.587 | 5.3 | 6.076 | met (stretch) |
-| stress_vbs | ≤ 1.95 V | 1.559 | 1.537 | 1.51 | 1.601 | met |
-| powerup_vds | ≤ 1.8 V | 1.402 | 1.421 | 1.579 | 1.382 | met |
-| powerup_vgs | ≤ 1.8 V | 1.036 | 1.052 | 1.11 | 1.032 | met |
-| powerup_vdg | ≤ 1.8 V | 1.008 | 0.9861 | 1.11 | 1.032 | met |
-| powerup_vbs | ≤ 1.95 V | 1.157 | 1.09 | 1.077 | 1.244 | met |
-| p1db_trimmed | ≤ 5 % | 1.119 | 0.6643 | 0.4172 | 0.3195 | met |
-| p1db_start | ≤ 1 % | 0.04752 | 0.0502 | 0.08432 | 0.0293 | met |
-| stress_trimmed | ≤ 5 % | 0.0228 | 0.08375 | 0.1986 | 0.3195 | met |
-| gain_mismatch | ≥ 12 dB | 18.83 (worst of 20) | 18.36 (worst of 20) | 21.27 (worst of 20) | 20.18 (worst of 20) | met |
-| f_high_mismatch | ≥ 1.2 GHz | 5.509 (worst of 20) | 4.701 (worst of 20) | 5.332 (worst of 20) | 7.441 (worst of 20) | met |
-| f_low_mismatch | ≤ 50 MHz | 21.17 (worst of 20) | 16.45 (worst of 20) | 18.65 (worst of 20) | 30.65 (worst of 20) | met |
-<!-- results end -->
