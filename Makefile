@@ -6,7 +6,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: setup test signoff check sim lock docs schematic-figures crossings clean
+.PHONY: setup test signoff check sim lock docs schematic-figures crossings layout extract layout-png clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
@@ -48,6 +48,28 @@ crossings:
 	  echo "exit $$?" >> build/crossings/$$corner.log; \
 	done
 	$(PYTHON) doc/make_crossings.py
+
+# the drawn core: GDS, its merged extraction for the benches, and the picture in doc/
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds build/layout/core.extracted.spice
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	@test -s $@ || { tail -20 build/layout/core.log; echo "no $@"; exit 1; }
+
+extract: build/layout/core.extracted.spice
+
+build/layout/core.extracted.spice: build/layout/core.gds layout/extract.tcl layout/merge_fingers.py circuits/core.spice
+	rm -f build/layout/ext/core.spice $@
+	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	@test -s build/layout/ext/core.spice || { tail -20 build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/ext/core.spice circuits/core.spice core $@
+
+layout-png: build/layout/core.gds
+	klayout -zz -r layout/render.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 clean:
 	rm -rf build spec

@@ -126,3 +126,20 @@ crosses unity twice. The lower crossing lies at 3 to 4 MHz, close to the 1 MHz
 start of the first sweep. The sweep now starts at 100 kHz, and the measurement
 refuses a loop that is already above unity at the bottom of the sweep instead
 of reading a margin there.
+
+Bias cell taps and wells
+------------------------
+
+The first draw of the bias cell had n-taps only between the rows of the PMOS
+mirror array, which left the middle of each 40 um finger more than 15 um from a
+tap, and put the trim bits' thick-oxide n-wells closer than their 2 um spacing.
+Four tap columns, mirrored about the array's centre, and one n-well under each
+bit's three PMOS fixed both, at 4.8 um of extra width.
+
+Resistor lost in the written GDS
+--------------------------------
+
+LVS first saw the reference resistor as a generic poly resistor. The script
+wrote the GDS after running Magic's full DRC, which had left another output
+style active, and that style drops the resistor's marker layer. The layout is
+now written before any DRC runs.
