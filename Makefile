@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pinstack.toml
+CORE_CONFIG := signoff/core.toml
 BENCH ?= ac
 CORNER ?= tt
 JOBS ?= 2
@@ -14,9 +15,11 @@ setup:
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# the open items are printed after the verdict, whatever it is
-signoff:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# both configurations, each to its verdict; the open items are printed after them
+signoff: layout
+	@status=0; \
+	signoff run $(CONFIG) || status=$$?; \
+	signoff run $(CORE_CONFIG) || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff

@@ -36,7 +36,7 @@ that covers it.
      - Cfb of 29 pF with Rf of 355 ohm (10 ns), and Cc of 45 pF. Band edges
        are taken 3 dB below the largest gain from 1 MHz to 20 GHz.
      - ac rows gain, f_high and f_low at every corner, and the planted fault
-       that builds Cfb at 5 pF
+       that draws Cfb at about 7 pF
    * - R3
      - With Rb of 5 kohm the M1 gate settles in 50 to 500 ns, and a 300 ns
        ramp to 3.465 V couples the rising drains onto it, so VGS1 peaks near

@@ -243,7 +243,8 @@ def error_budget(table, run_name):
    run. Edit the generator, not this file.
 
 The figures below come from {run_name}. Every bench runs on transistors, with
-the pre-driver, divider and core as schematics with estimated wire loads. The
+the core as its extracted layout and the pre-driver and divider as schematics
+with estimated wire loads. The
 corners are tt (3.3 V, 27 C), ss_hot (3.135 V, 85 C), ss_cold (3.135 V, -40 C)
 and ff_cold (3.465 V, -40 C), with the resistor and capacitor corners that the
 kit pairs with them. Mismatch is 20 fixed-seed samples at each corner.

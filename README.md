@@ -22,8 +22,11 @@ INN --[                    ]--+   (diff pair)  --Cc--+-- stack B  |
 ## Results
 
 The table is written by `doc/make_docs.py` (`make docs`) from the values of the
-last whole sign-off run. Every figure comes from transistor-level simulation of the
-schematic (no block is drawn yet).
+last whole sign-off run of `signoff/pinstack.toml`. Every figure comes from
+transistor-level simulation with the core as its extracted layout (capacitance
+only, parallel fingers merged) and the pre-driver and divider as schematics with
+estimated wire loads. signoff's report calls these schematic figures, because
+two of the three blocks have no layout.
 
 <!-- results begin -->
 From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-20 18:36 UTC (verdict OPEN). Rows with mismatch samples show the worst sample at each corner.
@@ -95,17 +98,20 @@ make setup signoff
 make check
 ```
 
-`make check` runs the pytest suite and then `signoff run signoff/pinstack.toml`,
-and prints the open items of `signoff/pending` after the verdict. CI runs
+`make check` runs the pytest suite, draws the core from `layout/core.tcl`
+(`make layout`), and then runs `signoff run` on `signoff/pinstack.toml` (the
+whole driver) and on `signoff/core.toml` (the drawn core alone, with DRC and
+LVS). It prints the open items of `signoff/pending` after both verdicts. CI runs
 `.ci/run`, which installs what the project uses and then runs `make check`. On
 8 cores the whole of `make check` took 128 s in the last CI run on a clean clone,
 against a budget of 30 minutes.
 `make sim BENCH=p1db CORNER=ss_hot` runs one bench at one corner while
-designing.
+designing, and `make crossings` runs the block benches and the main benches at
+the crossings of the specification's ranges, outside CI.
 
-The project needs ngspice 45, the SKY130 kit under `PDK_ROOT`, Python 3.11 with
-the packages in `requirements.txt`, and `signoff`, the sign-off command of this
-design flow. signoff runs every bench at every corner and mismatch sample and
+The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 kit under
+`PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`,
+the sign-off command of this design flow. signoff runs every bench at every corner and mismatch sample and
 holds each figure to the specification's limits. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list in `signoff/pending`, which CI prints.
@@ -114,9 +120,19 @@ failed is on the pending list in `signoff/pending`, which CI prints.
 
 | File | Content |
 |---|---|
-| `doc/design_review.rst` | faults found in the plan before design, their fixes and the runs that cover them |
-| `doc/error_budget.rst` | spread of gain, band edges and quiescent current over corners and mismatch, and what the trim recovers |
+| `doc/design_review.rst` | faults found in the plan and in the review of the whole driver, their fixes and the runs that cover them |
+| `doc/error_budget.rst` | spread of gain, band edges and quiescent current over corners, crossings and mismatch, schematic against extracted core, and what the trim recovers |
+| `doc/crossings.rst` | every bench at the crossings of the specification's ranges, with every miss |
+| `doc/layout.rst` | the drawn core: floorplan, matching, extraction and the deep n-well junction |
 | `doc/failure_notes.rst` | each design failure met so far, with its cause and fix |
+
+## Drawn core
+
+![The drawn core](doc/core_layout.png)
+
+The core is drawn in Magic from the kit's device generators by `layout/core.tcl`
+(`make layout`; `make layout-png` draws the picture). `doc/layout.rst`
+describes it.
 
 What is not built or not met yet is listed, with its reason, in
 `signoff/pending`.
