@@ -136,10 +136,44 @@ tap, and put the trim bits' thick-oxide n-wells closer than their 2 um spacing.
 Four tap columns, mirrored about the array's centre, and one n-well under each
 bit's three PMOS fixed both, at 4.8 um of extra width.
 
-Resistor lost in the written GDS
---------------------------------
+Resistors lost in the written GDS
+---------------------------------
 
-LVS first saw the reference resistor as a generic poly resistor. The script
-wrote the GDS after running Magic's full DRC, which had left another output
-style active, and that style drops the resistor's marker layer. The layout is
-now written before any DRC runs.
+LVS first saw the poly resistors as generic poly resistors. A GDS written in
+the Magic session that generated the resistors, or after its full DRC had left
+another output style active, lacks the resistor's implant layer (RPM). The core
+script now saves its cells and writes the GDS from a fresh Magic.
+
+Substrate capacitance on an M3 source
+-------------------------------------
+
+The first merged extraction failed the core's stress row, 1.90 V at ss_cold,
+where the same layout extracted finger by finger passed. Extracting the
+hierarchy had put about 5 pF of substrate capacitance on n2n, the source and
+well of arm n's M3, in place of VSS, which pushed 41 to 47 % of the swing onto
+M3. The core is now flattened before extraction, and the merged netlist gives
+the same peaks as the finger-by-finger one within 1 mV.
+
+Merged fingers and mismatch
+---------------------------
+
+Magic's own parallel merge writes M=96 beside junction areas that are already
+summed, which ngspice multiplies again, so the project merges the fingers
+itself. Its first version wrote each merged device as one finger with m. The
+whole run on that netlist gave an untrimmed current spread of 4.7 to 7.0 % (one
+sigma) against 2.4 to 3.6 % on the schematic, and one sample needed the last
+trim code. In ngspice every copy made with m shares one mismatch draw, so the
+96 fingers of M1 got the offset of a single finger. The merged devices are now
+written with their summed width and nf, like the schematic, and the untrimmed
+error is back to at most 10.1 %.
+
+Cfb fault after the core was drawn
+----------------------------------
+
+The planted fault that built Cfb at 5 pF patched only the schematic. Once the
+core was simulated from its layout, the patch no longer applied to the split
+schematic, and a schematic change alone would only have broken the match with
+the layout. The slip is now planted in both views, Cfb drawn and written as 4
+units (about 7 pF), and the layout is rebuilt in signoff's copy. A 3-unit
+array did not connect with the script's wiring, which places the Rf tap at the
+top edge of a 4-unit-high array.

@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from make_docs import holds, limit_text
+
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "crossings"
 CONFIG = ROOT / "benches" / "crossings.toml"
@@ -89,19 +91,6 @@ def exit_status(corner):
     return int(match[1])
 
 
-def holds(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
-
-
 def number(value):
     return "" if value is None else f"{value:.4g}"
 
@@ -113,6 +102,12 @@ def run_name(names):
     if not version:
         fail("signoff --version printed nothing")
     return f"the `make crossings` run of {version} on benches/crossings.toml, finished {when:%Y-%m-%d %H:%M} UTC"
+
+
+def core_view():
+    config = tomllib.loads((ROOT / "signoff" / "pinstack.toml").read_text())
+    drawn = [cell for cell in config.get("cell", []) if cell.get("name") == "core" and cell.get("layout")]
+    return "its extracted layout" if drawn else "its schematic"
 
 
 def table(header, body):
@@ -142,6 +137,9 @@ def main():
     misses = []
     result_rows = []
     for row_name, row in limits.items():
+        # a row kept for named corners (and its own `at`) means nothing at a crossing
+        if "corners" in row:
+            continue
         found = [values[name].get(row_name) for name in names]
         if all(value is None for value in found):
             continue
@@ -200,9 +198,8 @@ ranges, where process, temperature, supply and the passives pull against each
 other. Each block's shortest bench and the whole-driver benches ac, sp, p1db,
 stress, iq, noise and loop were run once at each crossing, outside CI, on the
 configuration in benches/crossings.toml. These figures come from {run_name(names)}.
-The core there is as signoff/pinstack.toml gives it (schematic or extracted, as
-the row tables of the README say for the same run of the files). Mismatch was
-not sampled. {status_text}
+The core there is {core_view()}, and the pre-driver and divider are
+schematics. Mismatch was not sampled. {status_text}
 
 Corners
 -------
@@ -213,7 +210,8 @@ Rows at the crossings
 ---------------------
 
 Each row is judged as in sign-off. The stress rows run at 3.465 V at every
-corner.
+corner. Rows kept for named corners only (power, the typical function row and
+nf_ff_hot) are left out.
 
 {table(["Row", "Limit"] + names, result_rows)}
 

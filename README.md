@@ -29,40 +29,51 @@ estimated wire loads. signoff's report calls these schematic figures, because
 two of the three blocks have no layout.
 
 <!-- results begin -->
-From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-20 18:36 UTC (verdict OPEN). Rows with mismatch samples show the worst sample at each corner.
+From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-20 21:22 UTC (verdict OPEN). Rows with mismatch samples or package combinations show the worst at each corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| gain | ≥ 12 dB | 18.92 | 18.41 | 21.34 | 20.26 | met |
-| f_high | ≥ 1.2 GHz | 5.564 | 4.722 | 5.356 | 7.469 | met |
-| f_low | ≤ 50 MHz | 21.07 | 16.35 | 18.55 | 30.47 | met |
-| op1db | ≥ 8 dBm | 13.42 | 13.45 | 14.13 | 12.52 | met |
-| k | ≥ 1 | 4.123 | 3.147 | 2.631 | 4.647 | met |
-| mu | ≥ 1 | 1.072 | 1.068 | 1.068 | 1.072 | met |
-| bias_loop | ≥ 45 deg | 79.98 | 80.11 | 79.23 | 78.7 | met |
-| stress_vds | ≤ 1.8 V | 1.559 | 1.554 | 1.649 | 1.601 | met |
-| stress_vgs | ≤ 1.8 V | 1.155 | 1.224 | 1.233 | 1.056 | met |
-| stress_vdg | ≤ 1.8 V | 0.9088 | 0.8932 | 0.8758 | 0.9797 | met |
-| iq_trimmed | ≤ 5 % | 1.202 | 0.6039 | 0.3302 | 0.2196 | met |
-| iq_trimmed_mismatch | ≤ 5 % | 1.216 (worst of 20) | 1.115 (worst of 20) | 1.142 (worst of 20) | 1.211 (worst of 20) | met |
-| iq_untrimmed | ≤ 5 % | 7.509 (worst of 20) | 9.58 (worst of 20) | 10.28 (worst of 20) | 8.105 (worst of 20) | missed (stretch) |
-| power | ≤ 330 mW | 211.8 |  |  |  | met |
-| function_typical | ≥ 12 dB | 18.87 |  |  |  | met |
-| function | ≥ 12 dB | 18.87 | 18.36 | 21.27 | 20.19 | met |
+| gain | ≥ 12 dB | 18.73 | 18.17 | 21.15 | 20.14 | met |
+| f_high | ≥ 1.2 GHz | 3.421 | 2.891 | 3.305 | 4.64 | met |
+| f_low | ≤ 50 MHz | 19.83 | 15.47 | 17.51 | 28.6 | met |
+| op1db | ≥ 8 dBm | 13.19 | 13.18 | 13.87 | 12.42 | met |
+| k | ≥ 1 | 5.723 | 4.192 | 3.498 | 6.464 | met |
+| mu | ≥ 1 | 1.037 | 1.032 | 1.032 | 1.042 | met |
+| bias_loop | ≥ 45 deg | 81.48 | 81.91 | 80.92 | 80.22 | met |
+| stress_vds | ≤ 1.8 V | 1.536 | 1.575 | 1.672 | 1.518 | met |
+| stress_vgs | ≤ 1.8 V | 1.147 | 1.215 | 1.225 | 1.037 | met |
+| stress_vdg | ≤ 1.8 V | 0.86 | 0.8477 | 0.9003 | 0.8829 | met |
+| iq_trimmed | ≤ 5 % | 0.8297 | 0.2899 | 0.9725 | 0.7981 | met |
+| iq_trimmed_mismatch | ≤ 5 % | 1.111 (worst of 20) | 1.171 (worst of 20) | 1.035 (worst of 20) | 1.216 (worst of 20) | met |
+| iq_untrimmed | ≤ 5 % | 6.252 (worst of 20) | 10.08 (worst of 20) | 9.138 (worst of 20) | 5.092 (worst of 20) | missed (stretch) |
+| power | ≤ 330 mW | 210.1 |  |  |  | met |
+| function_typical | ≥ 12 dB | 18.68 |  |  |  | met |
+| function | ≥ 12 dB | 18.68 | 18.12 | 21.07 | 20.07 | met |
 | model_gain | ≤ 0.5 dB |  |  |  |  | not measured |
 | oip3 | ≥ 18 dBm |  |  |  |  | not measured (stretch) |
-| nf | ≤ 8 dB | 6.917 | 7.587 | 5.3 | 6.076 | met (stretch) |
-| stress_vbs | ≤ 1.95 V | 1.559 | 1.537 | 1.51 | 1.601 | met |
-| powerup_vds | ≤ 1.8 V | 1.402 | 1.421 | 1.579 | 1.382 | met |
-| powerup_vgs | ≤ 1.8 V | 1.036 | 1.052 | 1.11 | 1.032 | met |
-| powerup_vdg | ≤ 1.8 V | 1.008 | 0.9861 | 1.11 | 1.032 | met |
-| powerup_vbs | ≤ 1.95 V | 1.157 | 1.09 | 1.077 | 1.244 | met |
-| p1db_trimmed | ≤ 5 % | 1.119 | 0.6643 | 0.4172 | 0.3195 | met |
-| p1db_start | ≤ 1 % | 0.04752 | 0.0502 | 0.08432 | 0.0293 | met |
-| stress_trimmed | ≤ 5 % | 0.0228 | 0.08375 | 0.1986 | 0.3195 | met |
-| gain_mismatch | ≥ 12 dB | 18.83 (worst of 20) | 18.36 (worst of 20) | 21.27 (worst of 20) | 20.18 (worst of 20) | met |
-| f_high_mismatch | ≥ 1.2 GHz | 5.509 (worst of 20) | 4.701 (worst of 20) | 5.332 (worst of 20) | 7.441 (worst of 20) | met |
-| f_low_mismatch | ≤ 50 MHz | 21.17 (worst of 20) | 16.45 (worst of 20) | 18.65 (worst of 20) | 30.65 (worst of 20) | met |
+| nf | ≤ 8 dB | 6.964 | 7.65 | 5.335 | 6.112 | met (stretch) |
+| stress_vbs | ≤ 1.95 V | 1.51 | 1.491 | 1.463 | 1.518 | met |
+| powerup_vds | ≤ 1.8 V | 1.412 | 1.451 | 1.59 | 1.389 | met |
+| powerup_vgs | ≤ 1.8 V | 1.031 | 1.042 | 1.069 | 0.9475 | met |
+| powerup_vdg | ≤ 1.8 V | 0.9397 | 0.9597 | 1.008 | 0.9246 | met |
+| powerup_vbs | ≤ 1.95 V | 1.112 | 1.045 | 1.032 | 1.202 | met |
+| p1db_trimmed | ≤ 5 % | 0.7438 | 0.2381 | 1.051 | 0.9136 | met |
+| p1db_start | ≤ 1 % | 0.04648 | 0.04625 | 0.0812 | 0.03127 | met |
+| stress_trimmed | ≤ 5 % | 0.3209 | 0.9807 | 0.6494 | 0.9136 | met |
+| gain_mismatch | ≥ 12 dB | 18.63 (worst of 20) | 18.1 (worst of 20) | 21.08 (worst of 20) | 20.06 (worst of 20) | met |
+| f_high_mismatch | ≥ 1.2 GHz | 3.397 (worst of 20) | 2.872 (worst of 20) | 3.298 (worst of 20) | 4.626 (worst of 20) | met |
+| f_low_mismatch | ≤ 50 MHz | 19.96 (worst of 20) | 15.57 (worst of 20) | 17.65 (worst of 20) | 28.83 (worst of 20) | met |
+| k_package | ≥ 1 | 5.722 (worst of 4) | 4.191 (worst of 4) | 3.498 (worst of 4) | 6.464 (worst of 4) | met |
+| mu_package | ≥ 1 | 1.007 (worst of 4) | 1.006 (worst of 4) | 1.006 (worst of 4) | 1.009 (worst of 4) | met |
+| rf_loop | ≥ 45 deg | 94.71 | 103.6 | 96.31 | 78.17 | met |
+| rf_loop_package | ≥ 45 deg | 94.71 (worst of 4) | 103.6 (worst of 4) | 96.3 (worst of 4) | 78.17 (worst of 4) | met |
+| nf_ff_hot | ≤ 8 dB |  |  |  | 8.665 | missed (stretch) |
+
+The drawn core alone, from the same run of `make check` on signoff/core.toml (verdict PASS, with DRC and LVS):
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| stress_vds | ≤ 1.8 V | 1.714 | 1.619 | 1.772 | 1.746 | met |
 <!-- results end -->
 
 | Pin | Direction | Description |
@@ -88,6 +99,8 @@ currents) at each code, and keep the code whose current is nearest 40 mA. One
 code step is 2.5 % of the mid-scale current, so the trimmed current lies within
 1.25 % of 40 mA plus the step error. Every bench of the project runs this search
 at its own operating point first and is measured at the code it picked.
+`doc/crossings.rst` gives the code chosen and the current reached at each
+crossing of the specification's ranges.
 
 ## Running it
 
