@@ -225,6 +225,8 @@ Misses
 - nf at ss_low_rc: 8.941 against ≤ 8 dB (stretch row, reported).
 - nf at sf_hot_lv: 8.032 against ≤ 8 dB (stretch row, reported).
 
+The noise figure misses are analysed in doc/failure_notes.rst, with a trial of more pre-driver current that was not kept. The ff crossing is kept as the stretch row nf_ff_hot, which ff_cold reproduces with its temperature and supply moved, and the others are listed in signoff/pending.
+
 Block figures
 -------------
 

@@ -175,6 +175,13 @@ def main():
             kind = "stretch row, reported" if row.get("stretch") else "binding row"
             miss_lines.append(f"- {row_name} at {name}: {value:.4g} against {limit_text(row)} ({kind}).")
         miss_text = "\n".join(miss_lines)
+        if any(row_name == "nf" for row_name, _, _, _ in misses):
+            miss_text += (
+                "\n\nThe noise figure misses are analysed in doc/failure_notes.rst, with a trial of more pre-driver current"
+                " that was not kept. The ff crossing is kept as the stretch row nf_ff_hot, which ff_cold"
+                " reproduces with its temperature and supply moved, and the others are listed in"
+                " signoff/pending."
+            )
     else:
         miss_text = "No row was missed at any crossing."
 

@@ -466,6 +466,25 @@ set c_gate2 [generate sky130_fd_pr__cap_mim_m3_1 {w 17 l 17}]
 set c_gate3 [generate sky130_fd_pr__cap_mim_m3_1 {w 12 l 12}]
 load core
 
+# One upper gate's cap to vss and bias resistor from its tap. Distances are from
+# the stack's centre line, mirrored for arm p. Returns the cap's vss plate edge.
+proc gate_bias {arm gate cap index cap_x cap_dy tab_end r_x r_bottom r_top plate_half} {
+    global exits r_long r_gate_len
+    set s [expr {$arm eq "p" ? -1 : 1}]
+    set flip [expr {$arm eq "p" ? "h" : ""}]
+    set xe [dict get [dict get $exits $arm] x]
+    set xc [expr {$s * $cap_x}]
+    set yc [expr {$gate + $cap_dy}]
+    place_cell $cap xc${index}_$arm $xc $yc $flip
+    rect m4 $xe [expr {$gate - 0.5}] [expr {$s * $tab_end}] [expr {$gate + 0.5}]
+    set xr [expr {$s * $r_x}]
+    place_cell $r_long xr${index}_$arm $xr [expr {$r_bottom + [terminal $r_gate_len]}]
+    rect m4 [expr {$xr - 0.25}] [expr {min($gate, $r_bottom)}] [expr {$xr + 0.25}] [expr {max($gate, $r_bottom) + 0.25}]
+    stack14 $xr $r_bottom
+    stack15 $xr $r_top
+    return [list [expr {$xc - $plate_half * $s}] [expr {$yc - 3.0}] [expr {$yc + 3.0}]]
+}
+
 proc draw_arm {arm} {
     global exits g1_wire array_bottom r2_bottom r3_bottom r2_top r3_top rf_y
     global r_long r_bias r_feedback c_gate2 c_gate3 vb1_track out_bus r_gate_len r_bias_len
@@ -512,29 +531,9 @@ proc draw_arm {arm} {
         rect m4 91.2 $ya [expr {$xb + 0.25}] $yb
     }
 
-    # C2 and R2 on g2
-    set xc [expr {$s * 120.0}]
-    set yc [expr {$g2 + 7.5}]
-    place_cell $c_gate2 xc2_$arm $xc $yc $flip
-    rect m4 $xe [expr {$g2 - 0.5}] [expr {$s * 111.5}] [expr {$g2 + 0.5}]
-    set xr [expr {$s * 96.0}]
-    place_cell $r_long xr2_$arm $xr [expr {$r2_bottom + [terminal $r_gate_len]}]
-    rect m4 [expr {$xr - 0.25}] [expr {min($g2, $r2_bottom)}] [expr {$xr + 0.25}] [expr {max($g2, $r2_bottom) + 0.25}]
-    stack14 $xr $r2_bottom
-    stack15 $xr $r2_top
-    set c2_vss [list [expr {$xc - 9.43 * $s}] [expr {$yc - 3.0}] [expr {$yc + 3.0}]]
-
-    # C3 and R3 on g3
-    set xc [expr {$s * 118.0}]
-    set yc [expr {$g3 + 5.0}]
-    place_cell $c_gate3 xc3_$arm $xc $yc $flip
-    rect m4 $xe [expr {$g3 - 0.5}] [expr {$s * 111.8}] [expr {$g3 + 0.5}]
-    set xr [expr {$s * 99.0}]
-    place_cell $r_long xr3_$arm $xr [expr {$r3_bottom + [terminal $r_gate_len]}]
-    rect m4 [expr {$xr - 0.25}] [expr {min($g3, $r3_bottom)}] [expr {$xr + 0.25}] [expr {max($g3, $r3_bottom) + 0.25}]
-    stack14 $xr $r3_bottom
-    stack15 $xr $r3_top
-    set c3_vss [list [expr {$xc - 6.93 * $s}] [expr {$yc - 3.0}] [expr {$yc + 3.0}]]
+    # C2 and R2 on g2, C3 and R3 on g3
+    set c2_vss [gate_bias $arm $g2 $c_gate2 2 120.0 7.5 111.5 96.0 $r2_bottom $r2_top 9.43]
+    set c3_vss [gate_bias $arm $g3 $c_gate3 3 118.0 5.0 111.8 99.0 $r3_bottom $r3_top 6.93]
 
     # gate cap bottom plates to vss on metal3
     rect m3 [expr {$s * 130.5}] -20.0 [expr {$s * 132.0}] [lindex $c3_vss 2]
