@@ -41,7 +41,7 @@ schematic-figures:
 
 # the crossings of the specification's ranges, outside CI; every run is kept, misses too
 CROSSINGS := ss_cold_hv ff_hot_lv ss_low_rc ff_high_rc sf_hot_lv fs_cold_hv
-CROSSING_BENCHES := block_predriver block_core block_divider iq loop ac sp p1db stress noise
+CROSSING_BENCHES := block_predriver block_core block_divider core_stress iq loop ac sp p1db stress noise
 crossings:
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \

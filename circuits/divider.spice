@@ -3,12 +3,12 @@
 .subckt divider vg3 vg2 vcm vdd vss
 
 * segment lengths, w=5.73 (about 57 ohm/um plus 73 ohm of heads), 12 kohm in all
-* vdd-vg3 0.080, vg3-vg2 0.310, vg2-vcm 0.025, vcm-vss 0.585 of the string
-.param l3=15.67 l2=64.41 lc=4.03 l0=122.66
+* vdd-vg3 0.075, vg3-vg2 0.325, vg2-vcm 0.015, vcm-vss 0.585 of the string
+.param l3=14.61 l2=67.58 lc=1.905 l0=122.66
 
 * string
-Xr3 vdd vg3 vss sky130_fd_pr__res_high_po w=5.73 l={l3}        $ vg3 at 0.920 x VDD
-Xr2 vg3 vg2 vss sky130_fd_pr__res_high_po w=5.73 l={l2}        $ vg2 at 0.610 x VDD, M1 and M2 share the DC drop
+Xr3 vdd vg3 vss sky130_fd_pr__res_high_po w=5.73 l={l3}        $ vg3 at 0.925 x VDD
+Xr2 vg3 vg2 vss sky130_fd_pr__res_high_po w=5.73 l={l2}        $ vg2 at 0.600 x VDD, M2 takes DC drop off M1 and M3
 Xrc vg2 vcm vss sky130_fd_pr__res_high_po w=5.73 l={lc}        $ vcm at 0.585 x VDD
 Xr0 vcm vss vss sky130_fd_pr__res_high_po w=5.73 l={l0}        $ bottom leg
 

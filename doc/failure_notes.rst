@@ -177,3 +177,15 @@ the layout. The slip is now planted in both views, Cfb drawn and written as 4
 units (about 7 pF), and the layout is rebuilt in signoff's copy. A 3-unit
 array did not connect with the script's wiring, which places the Rf tap at the
 top edge of a 4-unit-high array.
+
+M1 and M3 near 1.8 V at the crossings of the drawn core
+-------------------------------------------------------
+
+On the extracted core the swing shares move with temperature more than on the
+schematic: at ss_cold M3 takes about 40 % of the swing, at ff and 85 C M1 takes
+about 39 %. The crossings run put the core alone at 1.798 V (M1, ff with low
+resistors and capacitors, 85 C, at 3.465 V) and 1.772 V (M3, ss_cold), 2 mV
+from the limit. Raising vg3 from 0.920 to 0.925 of VDD and lowering vg2 from
+0.610 to 0.600 moves DC drop from M1 and M3 onto M2, which is the least
+stressed of the three. The core alone then peaks at 1.765 V (M1, ff at 85 C),
+1.753 V (M3, ss_cold) and 1.692 V (M2, tt).

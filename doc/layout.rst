@@ -74,10 +74,10 @@ MOS in all, and the whole-driver benches run about ten times slower on that.
 layout/merge_fingers.py therefore joins the fingers that share their gate, body
 and diffusion nets into one device of the summed width with nf, as the
 schematic writes it, and keeps every capacitor. signoff checks that this
-netlist matches the schematic. On the core's own stress bench it gave the same
-peak voltages as Magic's netlist of single fingers, within 1 mV at tt, ss_cold
-and ff_cold, in 1 min 49 s for the four corners against about 13.5 min for each
-corner.
+netlist matches the schematic. When the merge was chosen, the core's own stress
+bench gave the same peak voltages on it as on Magic's netlist of single
+fingers, within 1 mV at tt, ss_cold and ff_cold, in 1 min 49 s for the four
+corners against about 13.5 min for each corner.
 
 The merged devices are written with nf and not with m on purpose. In ngspice
 every copy made with m shares one mismatch draw, so 96 fingers written as m=96
@@ -117,19 +117,19 @@ kit diode's 217 fF for each arm):
      - Upper band edge (GHz)
      - Peak VDS at compression, 3.465 V (V)
    * - none
-     - 18.71
-     - 3.506
-     - 1.5359
+     - 18.69
+     - 3.428
+     - 1.5840
    * - as extracted
-     - 18.73
-     - 3.489
-     - 1.5361
+     - 18.71
+     - 3.415
+     - 1.5839
    * - the kit diode's value
-     - 18.76
-     - 3.443
-     - 1.5358
+     - 18.74
+     - 3.375
+     - 1.5838
 
-The junction lowers the upper band edge by at most 63 MHz and moves the peak
+The junction lowers the upper band edge by at most 53 MHz and moves the peak
 stress by less than 1 mV, so the rows do not depend on how it is represented.
 
 Layout fault

@@ -52,7 +52,7 @@ def corners():
 
 def rows():
     found = []
-    for name in ("signoff/pinstack.limits.toml", "signoff/pinstack.toml"):
+    for name in ("signoff/pinstack.limits.toml", "signoff/pinstack.toml", "benches/crossings.toml"):
         found += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     return {row["name"]: row for row in found}
 
@@ -202,9 +202,10 @@ def main():
 The locked corners pair slow transistors with a low supply and fast ones with a
 high supply. The crossings below are the other ends of the specification's
 ranges, where process, temperature, supply and the passives pull against each
-other. Each block's shortest bench and the whole-driver benches ac, sp, p1db,
-stress, iq, noise and loop were run once at each crossing, outside CI, on the
-configuration in benches/crossings.toml. These figures come from {run_name(names)}.
+other. Each block's shortest bench, the core's own stress bench (the core
+alone, driven through the pre-driver's output resistance) and the whole-driver
+benches ac, sp, p1db, stress, iq, noise and loop were run once at each
+crossing, outside CI, on the configuration in benches/crossings.toml. These figures come from {run_name(names)}.
 The core there is {core_view()}, and the pre-driver and divider are
 schematics. Mismatch was not sampled. {status_text}
 
@@ -216,7 +217,8 @@ Corners
 Rows at the crossings
 ---------------------
 
-Each row is judged as in sign-off. The stress rows run at 3.465 V at every
+Each row is judged as in sign-off, and core_stress_vds holds the core alone to
+the core configuration's stress row. The stress rows run at 3.465 V at every
 corner. Rows kept for named corners only (power, the typical function row and
 nf_ff_hot) are left out.
 

@@ -29,51 +29,51 @@ estimated wire loads. signoff's report calls these schematic figures, because
 two of the three blocks have no layout.
 
 <!-- results begin -->
-From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-20 21:22 UTC (verdict OPEN). Rows with mismatch samples or package combinations show the worst at each corner.
+From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-20 22:21 UTC (verdict OPEN). Rows with mismatch samples or package combinations show the worst at each corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| gain | ≥ 12 dB | 18.73 | 18.17 | 21.15 | 20.14 | met |
-| f_high | ≥ 1.2 GHz | 3.421 | 2.891 | 3.305 | 4.64 | met |
-| f_low | ≤ 50 MHz | 19.83 | 15.47 | 17.51 | 28.6 | met |
-| op1db | ≥ 8 dBm | 13.19 | 13.18 | 13.87 | 12.42 | met |
-| k | ≥ 1 | 5.723 | 4.192 | 3.498 | 6.464 | met |
+| gain | ≥ 12 dB | 18.71 | 18.14 | 21.16 | 20.1 | met |
+| f_high | ≥ 1.2 GHz | 3.414 | 2.883 | 3.316 | 4.615 | met |
+| f_low | ≤ 50 MHz | 19.81 | 15.45 | 17.52 | 28.5 | met |
+| op1db | ≥ 8 dBm | 13.16 | 13.11 | 13.95 | 12.39 | met |
+| k | ≥ 1 | 5.73 | 4.197 | 3.503 | 6.502 | met |
 | mu | ≥ 1 | 1.037 | 1.032 | 1.032 | 1.042 | met |
-| bias_loop | ≥ 45 deg | 81.48 | 81.91 | 80.92 | 80.22 | met |
-| stress_vds | ≤ 1.8 V | 1.536 | 1.575 | 1.672 | 1.518 | met |
-| stress_vgs | ≤ 1.8 V | 1.147 | 1.215 | 1.225 | 1.037 | met |
-| stress_vdg | ≤ 1.8 V | 0.86 | 0.8477 | 0.9003 | 0.8829 | met |
-| iq_trimmed | ≤ 5 % | 0.8297 | 0.2899 | 0.9725 | 0.7981 | met |
-| iq_trimmed_mismatch | ≤ 5 % | 1.111 (worst of 20) | 1.171 (worst of 20) | 1.035 (worst of 20) | 1.216 (worst of 20) | met |
-| iq_untrimmed | ≤ 5 % | 6.252 (worst of 20) | 10.08 (worst of 20) | 9.138 (worst of 20) | 5.092 (worst of 20) | missed (stretch) |
-| power | ≤ 330 mW | 210.1 |  |  |  | met |
-| function_typical | ≥ 12 dB | 18.68 |  |  |  | met |
-| function | ≥ 12 dB | 18.68 | 18.12 | 21.07 | 20.07 | met |
+| bias_loop | ≥ 45 deg | 81.54 | 82.12 | 81.24 | 80.37 | met |
+| stress_vds | ≤ 1.8 V | 1.584 | 1.616 | 1.653 | 1.562 | met |
+| stress_vgs | ≤ 1.8 V | 1.141 | 1.21 | 1.219 | 1.036 | met |
+| stress_vdg | ≤ 1.8 V | 0.8276 | 0.8244 | 0.8814 | 0.9006 | met |
+| iq_trimmed | ≤ 5 % | 0.5674 | 0.3962 | 0.9851 | 0.9562 | met |
+| iq_trimmed_mismatch | ≤ 5 % | 1.136 (worst of 20) | 1.151 (worst of 20) | 0.8968 (worst of 20) | 1.211 (worst of 20) | met |
+| iq_untrimmed | ≤ 5 % | 6.512 (worst of 20) | 10.88 (worst of 20) | 9.606 (worst of 20) | 4.888 (worst of 20) | missed (stretch) |
+| power | ≤ 330 mW | 209.7 |  |  |  | met |
+| function_typical | ≥ 12 dB | 18.66 |  |  |  | met |
+| function | ≥ 12 dB | 18.66 | 18.09 | 21.09 | 20.03 | met |
 | model_gain | ≤ 0.5 dB |  |  |  |  | not measured |
 | oip3 | ≥ 18 dBm |  |  |  |  | not measured (stretch) |
-| nf | ≤ 8 dB | 6.964 | 7.65 | 5.335 | 6.112 | met (stretch) |
-| stress_vbs | ≤ 1.95 V | 1.51 | 1.491 | 1.463 | 1.518 | met |
-| powerup_vds | ≤ 1.8 V | 1.412 | 1.451 | 1.59 | 1.389 | met |
-| powerup_vgs | ≤ 1.8 V | 1.031 | 1.042 | 1.069 | 0.9475 | met |
-| powerup_vdg | ≤ 1.8 V | 0.9397 | 0.9597 | 1.008 | 0.9246 | met |
-| powerup_vbs | ≤ 1.95 V | 1.112 | 1.045 | 1.032 | 1.202 | met |
-| p1db_trimmed | ≤ 5 % | 0.7438 | 0.2381 | 1.051 | 0.9136 | met |
-| p1db_start | ≤ 1 % | 0.04648 | 0.04625 | 0.0812 | 0.03127 | met |
-| stress_trimmed | ≤ 5 % | 0.3209 | 0.9807 | 0.6494 | 0.9136 | met |
-| gain_mismatch | ≥ 12 dB | 18.63 (worst of 20) | 18.1 (worst of 20) | 21.08 (worst of 20) | 20.06 (worst of 20) | met |
-| f_high_mismatch | ≥ 1.2 GHz | 3.397 (worst of 20) | 2.872 (worst of 20) | 3.298 (worst of 20) | 4.626 (worst of 20) | met |
-| f_low_mismatch | ≤ 50 MHz | 19.96 (worst of 20) | 15.57 (worst of 20) | 17.65 (worst of 20) | 28.83 (worst of 20) | met |
-| k_package | ≥ 1 | 5.722 (worst of 4) | 4.191 (worst of 4) | 3.498 (worst of 4) | 6.464 (worst of 4) | met |
+| nf | ≤ 8 dB | 6.965 | 7.652 | 5.334 | 6.113 | met (stretch) |
+| stress_vbs | ≤ 1.95 V | 1.479 | 1.455 | 1.431 | 1.52 | met |
+| powerup_vds | ≤ 1.8 V | 1.435 | 1.504 | 1.596 | 1.393 | met |
+| powerup_vgs | ≤ 1.8 V | 1.024 | 1.038 | 1.06 | 0.9409 | met |
+| powerup_vdg | ≤ 1.8 V | 0.9462 | 0.9685 | 1.015 | 0.9181 | met |
+| powerup_vbs | ≤ 1.95 V | 1.082 | 1.012 | 1.001 | 1.172 | met |
+| p1db_trimmed | ≤ 5 % | 0.4825 | 0.4465 | 0.9067 | 1.069 | met |
+| p1db_start | ≤ 1 % | 0.0465 | 0.04635 | 0.07762 | 0.03075 | met |
+| stress_trimmed | ≤ 5 % | 0.5155 | 1.193 | 0.8355 | 1.069 | met |
+| gain_mismatch | ≥ 12 dB | 18.62 (worst of 20) | 18.08 (worst of 20) | 21.06 (worst of 20) | 20.02 (worst of 20) | met |
+| f_high_mismatch | ≥ 1.2 GHz | 3.391 (worst of 20) | 2.874 (worst of 20) | 3.291 (worst of 20) | 4.601 (worst of 20) | met |
+| f_low_mismatch | ≤ 50 MHz | 19.93 (worst of 20) | 15.58 (worst of 20) | 17.63 (worst of 20) | 28.73 (worst of 20) | met |
+| k_package | ≥ 1 | 5.73 (worst of 4) | 4.196 (worst of 4) | 3.503 (worst of 4) | 6.501 (worst of 4) | met |
 | mu_package | ≥ 1 | 1.007 (worst of 4) | 1.006 (worst of 4) | 1.006 (worst of 4) | 1.009 (worst of 4) | met |
-| rf_loop | ≥ 45 deg | 94.71 | 103.6 | 96.31 | 78.17 | met |
-| rf_loop_package | ≥ 45 deg | 94.71 (worst of 4) | 103.6 (worst of 4) | 96.3 (worst of 4) | 78.17 (worst of 4) | met |
-| nf_ff_hot | ≤ 8 dB |  |  |  | 8.665 | missed (stretch) |
+| rf_loop | ≥ 45 deg | 94.92 | 103.8 | 96.13 | 78.61 | met |
+| rf_loop_package | ≥ 45 deg | 94.92 (worst of 4) | 103.8 (worst of 4) | 96.13 (worst of 4) | 78.61 (worst of 4) | met |
+| nf_ff_hot | ≤ 8 dB |  |  |  | 8.668 | missed (stretch) |
 
 The drawn core alone, from the same run of `make check` on signoff/core.toml (verdict PASS, with DRC and LVS):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| stress_vds | ≤ 1.8 V | 1.714 | 1.619 | 1.772 | 1.746 | met |
+| stress_vds | ≤ 1.8 V | 1.692 | 1.685 | 1.753 | 1.713 | met |
 <!-- results end -->
 
 | Pin | Direction | Description |
