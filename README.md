@@ -116,7 +116,7 @@ make check
 whole driver) and on `signoff/core.toml` (the drawn core alone, with DRC and
 LVS). It prints the open items of `signoff/pending` after both verdicts. CI runs
 `.ci/run`, which installs what the project uses and then runs `make check`. On
-8 cores the whole of `make check` took 423 s in the CI run on a clean clone that finished at 2026-12-20 22:00 UTC,
+8 cores the whole of `make check` took 414 s in the CI run on a clean clone that finished at 2026-12-20 22:40 UTC,
 against a budget of 30 minutes.
 `make sim BENCH=p1db CORNER=ss_hot` runs one bench at one corner while
 designing, and `make crossings` runs the block benches and the main benches at
