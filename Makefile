@@ -7,7 +7,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: setup test signoff check sim lock docs schematic-figures crossings layout extract layout-png clean
+.PHONY: setup test signoff check sim lock docs datasheet schematic-figures crossings absmax twotone layout extract layout-png clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
@@ -51,6 +51,37 @@ crossings:
 	  echo "exit $$?" >> build/crossings/$$corner.log; \
 	done
 	$(PYTHON) doc/make_crossings.py
+
+# the stress sweep carried past compression at 3.465 V, for the datasheet's absolute maximum input level; outside CI
+ABSMAX_CORNERS := tt ss_hot ss_cold ff_cold
+absmax: layout
+	@mkdir -p build/absmax
+	@for corner in $(ABSMAX_CORNERS); do \
+	  echo "absmax $$corner"; \
+	  rm -rf build/absmax/$$corner; \
+	  signoff sim -j $(JOBS) --out build/absmax/$$corner benches/absmax.toml absmax \
+	    --corner $$corner --samples 0 --at vdd=3.465 > build/absmax/$$corner.log 2>&1; \
+	  echo "exit $$?" >> build/absmax/$$corner.log; \
+	done
+	$(PYTHON) doc/make_absmax.py
+
+# two equal tones near 1 GHz at five levels at tt and at the corner of the lowest model OIP3, with the
+# model's prediction beside them; outside CI, failed runs kept
+TWOTONE_CORNERS ?= tt ff_cold
+twotone: layout
+	@mkdir -p build/twotone
+	@for corner in $(TWOTONE_CORNERS); do \
+	  echo "twotone $$corner"; \
+	  rm -rf build/twotone/$$corner; \
+	  signoff sim -j $(JOBS) --out build/twotone/$$corner benches/twotone.toml \
+	    twotone model p1db --corner $$corner --samples 0 > build/twotone/$$corner.log 2>&1; \
+	  echo "exit $$?" >> build/twotone/$$corner.log; \
+	done
+	$(PYTHON) doc/make_twotone.py $(TWOTONE_CORNERS)
+
+# the datasheet and its plots, from the last whole sign-off run and make absmax
+datasheet:
+	$(PYTHON) doc/make_datasheet.py
 
 # the drawn core: GDS, its merged extraction for the benches, and the picture in doc/
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -28,9 +28,9 @@ rtrim0 trimdrive0 trim0 1k
 xdivider vg3 vg2 vcm vdd 0 divider
 
 * vbn load: the pre-driver's tail device, its drain held at the tail node's 0.74 V (tt)
-xtail tail vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1530 l=1 nf=306
-+ ad='int((306+1)/2)*1530/306*0.29' as='int((306+2)/2)*1530/306*0.29'
-+ pd='2*int((306+1)/2)*(1530/306+0.29)' ps='2*int((306+2)/2)*(1530/306+0.29)'
+xtail tail vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2250 l=1 nf=450
++ ad='int((450+1)/2)*2250/450*0.29' as='int((450+2)/2)*2250/450*0.29'
++ pd='2*int((450+1)/2)*(2250/450+0.29)' ps='2*int((450+2)/2)*(2250/450+0.29)'
 vtail tail 0 0.74
 
 * chokes, Q of 30 at 1 GHz

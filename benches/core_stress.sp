@@ -2,10 +2,9 @@
 .include core_fixture.spice
 .include trim.spice
 
-* The pre-driver's output resistance is 92 ohm per side at tt: circuits/predriver.spice alone,
-* biased from the divider and a 100 uA diode, inputs on 50 ohm, differential test current at
-* its outputs, real part at 10 and 50 MHz (its 120 ohm loads beside the pair's output resistance).
-.param rdrive=92
+* The pre-driver's output resistance is 74 ohm per side at tt, as the model bench fits it to the
+* pre-driver's own S-parameters (its 120 ohm loads beside the pair's output resistance).
+.param rdrive=74
 
 * 22 steps of 20 cycles from 0.1 V per generator
 .param step_amp=0.1 step_db=1 step_time=20n fin=1g

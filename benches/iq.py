@@ -53,6 +53,19 @@ def bench_text(vdd):
     return fixture + "\n" + load + "\n.param vstart=0 tramp=2u\n"
 
 
+def reduction(time, current):
+    """Current at the end of the power-up hold, mean current of every code, and the code nearest the target.
+
+    The untrimmed figure is the mid-scale code's own step in the sweep, not the hold: at ss_hot
+    the bias is still rising by about 1 % per 100 ns at the end of the hold, because the
+    pre-driver's input gates follow vcm through 20 kohm.
+    """
+    powerup = measure.window_mean(time, current, HOLD - (DWELL - SETTLE), HOLD)
+    by_code = {code: measure.window_mean(time, current, code_start(code) + SETTLE, code_start(code + 1))
+               for code in range(16)}
+    return powerup, by_code, measure.best_code(by_code, TARGET)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -86,11 +99,9 @@ def main():
     time, vectors = read_wrdata(folder / "iq.txt", "time")
     if "iq" not in vectors:
         raise MeasureError("iq.txt holds no vector iq")
-    current = vectors["iq"]
-    untrimmed = measure.window_mean(time, current, HOLD - (DWELL - SETTLE), HOLD)
-    by_code = {code: measure.window_mean(time, current, code_start(code) + SETTLE, code_start(code + 1))
-               for code in range(16)}
-    best = measure.best_code(by_code, TARGET)
+    powerup, by_code, best = reduction(time, vectors["iq"])
+    untrimmed = by_code[MID_SCALE]
+    print(f"iq_powerup_ma = {powerup * 1e3:.6g}")
     print(f"iq_untrimmed_ma = {untrimmed * 1e3:.6g}")
     print(f"untrimmed_error_pct = {measure.error_pct(untrimmed, TARGET):.6g}")
     print(f"trim_code = {best}")

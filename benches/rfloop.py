@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from pinstack import deck as deck_text  # noqa: E402
 from pinstack import post  # noqa: E402
 from pinstack.measure import MeasureError  # noqa: E402
 
@@ -235,20 +236,10 @@ def control(probes):
 
 
 def fixture_text():
-    fixture = (ROOT / "benches" / "fixture.spice").read_text()
-    top = (ROOT / "circuits" / "pinstack.spice").read_text()
+    top = (deck_text.ROOT / "circuits" / "pinstack.spice").read_text()
     if not re.search(r"(?m)^xcore\s.*\score\s*$", top):
         raise MeasureError("the top level places no core as xcore")
-    fixture, count = re.subn(r"(?m)^\.include\s+\S*pinstack\.spice\s*$", lambda _: top, fixture)
-    if count != 1:
-        raise MeasureError("the fixture does not include the top level")
-    return fixture
-
-
-def run_params(header):
-    """The header's own .param lines, repeated after the fixture so that the run's values beat its defaults."""
-    lines = [line.strip() for line in Path(header).read_text().splitlines()]
-    return [line for line in lines if re.match(r"\.param\s", line, re.IGNORECASE)]
+    return deck_text.fixture_text(top)
 
 
 def deck(header, probes):
@@ -258,7 +249,7 @@ def deck(header, probes):
         '.include "rfloop_netlist.spice"',
         fixture_text(),
         (ROOT / "benches" / "load.spice").read_text(),
-        *run_params(header),
+        *deck_text.run_params(header),
         (ROOT / "benches" / "trim.spice").read_text(),
         ".control",
         "set num_threads=1",

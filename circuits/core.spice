@@ -55,7 +55,7 @@ xinvn trimb trim vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 * reference diode
 * about 1 kohm, keeps the pin capacitance off the diode node
 xrref iref vbn vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-* unit device at 100 uA, the pre-driver tail is 150 of these
+* unit device at 100 uA, the pre-driver tail is 225 of these
 xnref vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2
 + ad='int((2+1)/2)*10/2*0.29' as='int((2+2)/2)*10/2*0.29'
 + pd='2*int((2+1)/2)*(10/2+0.29)' ps='2*int((2+2)/2)*(10/2+0.29)'

@@ -1,8 +1,8 @@
 * pinstack pre-driver
 
 .subckt predriver inp inn outp outn vcm vbn vdd vss
-.param wp=600 nfp=60 lp=0.5
-.param wt=1530 nft=306 lt=1
+.param wp=1000 nfp=100 lp=0.5
+.param wt=2250 nft=450 lt=1
 
 * input termination
 * The centre node is tied to vss, not to vcm. The sources driving the pins sit at 0 V, so no
@@ -23,8 +23,10 @@ Cwgp gp vss 20f                                                 $ gate wire
 Cwgn gn vss 20f                                                 $ gate wire
 
 * input pair
-* 600 um sets the noise figure. Its gate capacitance, not Miller, limits the input
-* match, which stays below -13 dB differential up to 1.2 GHz and is -7.6 dB at 3 GHz.
+* 1000 um at 11.25 mA a side holds the noise figure under 8 dB at the hot, low-resistor
+* crossings. Its gate capacitance, not Miller, limits the input match, which stays below
+* -9.7 dB differential up to 1.2 GHz. A wider pair would lower the noise a little more and
+* lose match.
 Xmp outn gp tail vss sky130_fd_pr__nfet_g5v0d10v5 w={wp} l={lp} nf={nfp}    $ pair, inp side
 + ad='int((nfp+1)/2)*wp/nfp*0.29' as='int((nfp+2)/2)*wp/nfp*0.29'
 + pd='2*int((nfp+1)/2)*(wp/nfp+0.29)' ps='2*int((nfp+2)/2)*(wp/nfp+0.29)'
@@ -39,7 +41,7 @@ Cwop outp vss 40f                                               $ output wire to
 Cwon outn vss 40f                                               $ output wire to core
 
 * tail
-Xmt tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wt} l={lt} nf={nft}    $ 15 mA, 153 x vbn diode
+Xmt tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wt} l={lt} nf={nft}    $ 22.5 mA, 225 x vbn diode
 + ad='int((nft+1)/2)*wt/nft*0.29' as='int((nft+2)/2)*wt/nft*0.29'
 + pd='2*int((nft+1)/2)*(wt/nft+0.29)' ps='2*int((nft+2)/2)*(wt/nft+0.29)'
 Cwt tail vss 20f                                                $ tail wire

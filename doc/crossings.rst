@@ -10,7 +10,7 @@ ranges, where process, temperature, supply and the passives pull against each
 other. Each block's shortest bench, the core's own stress bench (the core
 alone, driven through the pre-driver's output resistance) and the whole-driver
 benches ac, sp, p1db, stress, iq, noise and loop were run once at each
-crossing, outside CI, on the configuration in benches/crossings.toml. These figures come from the `make crossings` run of signoff 1.6c on benches/crossings.toml, finished 2026-12-20 22:25 UTC.
+crossing, outside CI, on the configuration in benches/crossings.toml. These figures come from the `make crossings` run of signoff 1.6c on benches/crossings.toml, finished 2026-12-21 00:28 UTC.
 The core there is its extracted layout, and the pre-driver and divider are
 schematics. Mismatch was not sampled. Every corner's run finished with exit status 0.
 
@@ -77,49 +77,49 @@ nf_ff_hot) are left out.
      - fs_cold_hv
    * - gain
      - ≥ 12 dB
-     - 21.35
-     - 15.71
-     - 15.79
-     - 22.54
-     - 17.3
-     - 20.67
+     - 24.06
+     - 18.32
+     - 18.56
+     - 25.15
+     - 19.86
+     - 23.4
    * - f_high
      - ≥ 1.2 GHz
-     - 3.358
-     - 3.321
-     - 3.631
-     - 3.72
-     - 3.203
-     - 3.741
+     - 3.223
+     - 3.224
+     - 3.469
+     - 3.605
+     - 3.119
+     - 3.581
    * - f_low
      - ≤ 50 MHz
-     - 17.6
-     - 21.88
-     - 21.47
-     - 19.72
-     - 18.69
-     - 21.6
+     - 22.92
+     - 28.42
+     - 27.51
+     - 26.06
+     - 24.45
+     - 28.05
    * - op1db
      - ≥ 8 dBm
-     - 14.06
-     - 11.31
-     - 11.89
-     - 13.45
-     - 12.79
-     - 13.68
+     - 14.83
+     - 12.32
+     - 12.96
+     - 13.84
+     - 13.71
+     - 14.58
    * - k
      - ≥ 1
-     - 3.409
-     - 10.59
-     - 7.233
-     - 4.286
-     - 6.443
-     - 4.855
+     - 2.132
+     - 5.976
+     - 4.215
+     - 2.563
+     - 3.779
+     - 2.898
    * - mu
      - ≥ 1
      - 1.031
      - 1.046
-     - 1.039
+     - 1.04
      - 1.034
      - 1.034
      - 1.039
@@ -127,90 +127,90 @@ nf_ff_hot) are left out.
      - ≥ 45 deg
      - 80
      - 84.62
-     - 84.51
+     - 84.52
      - 78.07
      - 82.08
-     - 80.54
+     - 80.55
    * - stress_vds
      - ≤ 1.8 V
-     - 1.653
-     - 1.541
-     - 1.571
-     - 1.555
-     - 1.589
-     - 1.594
+     - 1.749
+     - 1.633
+     - 1.662
+     - 1.592
+     - 1.641
+     - 1.654
    * - stress_vgs
      - ≤ 1.8 V
-     - 1.219
-     - 1.055
-     - 1.168
-     - 1.052
-     - 1.11
-     - 1.174
+     - 1.256
+     - 1.09
+     - 1.216
+     - 1.08
+     - 1.146
+     - 1.209
    * - stress_vdg
      - ≤ 1.8 V
-     - 0.8814
-     - 0.9396
-     - 0.6927
-     - 0.9254
-     - 0.9398
-     - 0.8095
+     - 0.9847
+     - 1.09
+     - 0.8919
+     - 1.046
+     - 1.101
+     - 0.9072
    * - iq_trimmed
      - ≤ 5 %
-     - 0.7514
-     - 0.09066
-     - 0.384
-     - 0.9745
-     - 0.793
-     - 0.3481
+     - 0.7611
+     - 0.1125
+     - 0.41
+     - 0.988
+     - 0.8082
+     - 0.3609
    * - nf
      - ≤ 8 dB
-     - 5.261
-     - 8.668 (miss)
-     - 8.943 (miss)
-     - 5.069
-     - 8.033 (miss)
-     - 5.626
+     - 4.613
+     - 7.698
+     - 7.9
+     - 4.474
+     - 7.136
+     - 4.944
    * - stress_vbs
      - ≤ 1.95 V
-     - 1.431
-     - 1.541
-     - 1.377
-     - 1.522
-     - 1.534
-     - 1.437
+     - 1.528
+     - 1.633
+     - 1.523
+     - 1.592
+     - 1.63
+     - 1.537
    * - p1db_trimmed
      - ≤ 5 %
-     - 0.8355
-     - 0.1384
-     - 0.4283
-     - 1.091
-     - 0.8636
-     - 0.4586
+     - 0.8452
+     - 0.1602
+     - 0.4542
+     - 1.105
+     - 0.8788
+     - 0.4714
    * - p1db_start
      - ≤ 1 %
-     - 0.08728
-     - 0.0143
-     - 0.0217
-     - 0.0731
+     - 0.1508
+     - 0.02525
      - 0.03975
-     - 0.06642
+     - 0.1253
+     - 0.06765
+     - 0.1172
    * - stress_trimmed
      - ≤ 5 %
-     - 0.8355
-     - 0.8023
-     - 1.217
-     - 1.091
-     - 0.4114
-     - 0.4586
+     - 0.8452
+     - 0.817
+     - 1.206
+     - 1.105
+     - 0.4213
+     - 0.4714
    * - k_package
      - ≥ 1
-     - 3.41
-     - 10.59
-     - 7.233
-     - 4.287
-     - 6.443
-     - 4.855
+     - 2.132
+     - 5.976
+     - 4.215
+     - 2.563
+     - 3.779
+     - 2.898
    * - mu_package
      - ≥ 1
      - 1.006
@@ -219,23 +219,27 @@ nf_ff_hot) are left out.
      - 1.007
      - 1.007
      - 1.008
+   * - flatness
+     - ≤ 1 dB
+     - 0.2399
+     - 0.2188
+     - 0.1449
+     - 0.1778
+     - 0.2621
+     - 0.15
    * - core_stress_vds
      - ≤ 1.8 V
-     - 1.753
-     - 1.765
-     - 1.738
-     - 1.59
-     - 1.743
-     - 1.716
+     - 1.74
+     - 1.739
+     - 1.722
+     - 1.582
+     - 1.718
+     - 1.771
 
 Misses
 ------
 
-- nf at ff_hot_lv: 8.668 against ≤ 8 dB (stretch row, reported).
-- nf at ss_low_rc: 8.943 against ≤ 8 dB (stretch row, reported).
-- nf at sf_hot_lv: 8.033 against ≤ 8 dB (stretch row, reported).
-
-The noise figure misses are analysed in doc/failure_notes.rst, with a trial of more pre-driver current that was not kept. The ff crossing is kept as the stretch row nf_ff_hot, which ff_cold reproduces with its temperature and supply moved, and the others are listed in signoff/pending.
+No row was missed at any crossing.
 
 Block figures
 -------------
@@ -256,12 +260,12 @@ gain, is flat.
      - sf_hot_lv
      - fs_cold_hv
    * - Pre-driver gain into the core's input, 1 GHz (dB)
-     - 4.699
-     - 1.69
-     - 0.9288
-     - 4.233
-     - 2.201
-     - 3.821
+     - 7.409
+     - 4.3
+     - 3.702
+     - 6.85
+     - 4.758
+     - 6.552
    * - Stack gain, core input to load, 1 GHz (dB)
      - 16.65
      - 14.02
@@ -273,30 +277,30 @@ gain, is flat.
      - 5.746
      - 5.429
      - 5.192
-     - 6.155
+     - 6.156
      - 5.685
      - 5.587
    * - Swing share of M1 at compression, 1 GHz
-     - 0.2808
-     - 0.381
-     - 0.3448
-     - 0.2693
-     - 0.3346
-     - 0.2948
+     - 0.2872
+     - 0.3865
+     - 0.3556
+     - 0.2785
+     - 0.3435
+     - 0.2978
    * - Swing share of M2 at compression, 1 GHz
-     - 0.3184
-     - 0.3678
-     - 0.3635
-     - 0.3284
-     - 0.345
-     - 0.333
+     - 0.3182
+     - 0.3675
+     - 0.3646
+     - 0.3286
+     - 0.3455
+     - 0.3329
    * - Swing share of M3 at compression, 1 GHz
-     - 0.4008
-     - 0.2512
-     - 0.2917
-     - 0.4022
-     - 0.3204
-     - 0.3722
+     - 0.3946
+     - 0.246
+     - 0.2798
+     - 0.3929
+     - 0.3111
+     - 0.3692
    * - vg3 against VDD
      - 0.9249
      - 0.925
@@ -309,7 +313,7 @@ gain, is flat.
      - 0.6
      - 0.6
      - 0.5999
-     - 0.6001
+     - 0.6
      - 0.5999
    * - vcm against VDD
      - 0.5848
@@ -319,40 +323,40 @@ gain, is flat.
      - 0.5851
      - 0.5847
    * - vg3 settling to 1 % after the ramp (ns)
-     - 232.7
-     - 60.24
-     - 59.58
-     - 233.4
-     - 144.6
-     - 122.4
+     - 239.1
+     - 61.8
+     - 61.2
+     - 239
+     - 148.3
+     - 126.3
    * - vg2 settling to 1 % after the ramp (ns)
-     - 1034
-     - 551.3
-     - 541.9
      - 1054
-     - 814.3
-     - 747.5
+     - 563.7
+     - 554.7
+     - 1075
+     - 831.7
+     - 763.8
    * - vcm settling to 1 % after the ramp (ns)
-     - 1052
-     - 563.4
-     - 553.5
-     - 1074
-     - 829.9
-     - 762.3
+     - 1073
+     - 576.2
+     - 566.5
+     - 1095
+     - 847.7
+     - 779.2
    * - Replica bias loop phase margin (deg)
      - 80
      - 84.62
-     - 84.51
+     - 84.52
      - 78.07
      - 82.08
-     - 80.54
+     - 80.55
    * - Output-stage current at code 8 (mA)
-     - 39.44
-     - 38.91
-     - 37.87
-     - 40.31
-     - 38.52
-     - 39.69
+     - 39.7
+     - 39
+     - 37.97
+     - 40.61
+     - 38.72
+     - 39.86
    * - Trim code chosen
      - 8
      - 9
@@ -362,9 +366,9 @@ gain, is flat.
      - 8
    * - Output-stage current at the chosen code (mA)
      - 39.7
-     - 39.96
-     - 39.85
-     - 39.61
+     - 39.95
+     - 39.84
+     - 39.6
      - 39.68
      - 39.86
 
@@ -375,9 +379,9 @@ The trim procedure of the README (step the code from 0 to 15, keep the code
 whose output-stage current is nearest 40 mA) was run by the iq bench at each
 crossing:
 
-- ss_cold_hv: code 8, 39.699 mA, 0.75 % from 40 mA.
-- ff_hot_lv: code 9, 39.964 mA, 0.09 % from 40 mA.
-- ss_low_rc: code 10, 39.846 mA, 0.38 % from 40 mA.
-- ff_high_rc: code 7, 39.610 mA, 0.97 % from 40 mA.
-- sf_hot_lv: code 9, 39.683 mA, 0.79 % from 40 mA.
-- fs_cold_hv: code 8, 39.861 mA, 0.35 % from 40 mA.
+- ss_cold_hv: code 8, 39.696 mA, 0.76 % from 40 mA.
+- ff_hot_lv: code 9, 39.955 mA, 0.11 % from 40 mA.
+- ss_low_rc: code 10, 39.836 mA, 0.41 % from 40 mA.
+- ff_high_rc: code 7, 39.605 mA, 0.99 % from 40 mA.
+- sf_hot_lv: code 9, 39.677 mA, 0.81 % from 40 mA.
+- fs_cold_hv: code 8, 39.856 mA, 0.36 % from 40 mA.

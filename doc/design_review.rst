@@ -35,8 +35,9 @@ that covers it.
      - serious
      - Cfb of 29 pF with Rf of 355 ohm (10 ns), and Cc of 45 pF. Band edges
        are taken 3 dB below the largest gain from 1 MHz to 20 GHz.
-     - ac rows gain, f_high and f_low at every corner, and the planted fault
-       that draws Cfb at about 7 pF
+     - ac rows gain, f_high, f_low and flatness (gain at 1 GHz within 1 dB of
+       the peak, a project row) at every corner, and the planted fault that
+       draws Cfb at about 7 pF, which the flatness row catches
    * - R3
      - With Rb of 5 kohm the M1 gate settles in 50 to 500 ns, and a 300 ns
        ramp to 3.465 V couples the rising drains onto it, so VGS1 peaks near
@@ -71,8 +72,8 @@ that covers it.
      - A 35 mS pair can't meet the noise figure, and ngspice heats the 50 ohm
        source to the corner temperature, which flatters the figure when hot.
      - moderate (stretch row)
-     - A 600 um pre-driver pair (about 50 mS per side). The noise figure
-       refers the source resistors' share to 290 K.
+     - A 1000 um pre-driver pair at 11.25 mA per side (about 69 mS at tt). The
+       noise figure refers the source resistors' share to 290 K.
      - nf row at every corner
    * - R8
      - tone.gain_db against the generator EMF reads 6 dB below the gain at the
@@ -124,11 +125,10 @@ C9 came out of that. The fixes below were made while the core was drawn.
      - moderate (stretch row; the gain row holds)
      - Block benches and `make crossings` at six crossings, written to
        doc/crossings.rst. The error budget states the gain spread and the
-       noise figure there. The ff crossing is kept as a stretch row with `at`;
-       the slow, low-RC crossing, which no locked corner reproduces, is listed
-       with its figure.
-     - doc/crossings.rst, the nf_ff_hot row (project, stretch), the pending
-       list
+       noise figure there. The ff crossing is kept as a stretch row with `at`.
+       A quieter pre-driver pair (1000 um at 22.5 mA, chosen with the
+       behavioural model's noise split) brought every crossing under 8 dB.
+     - doc/crossings.rst, the nf_ff_hot row (project, stretch)
    * - C2
      - K is unchanged by a lossless pad or bond wire, and mu sits at 1.06 to
        1.08 at every corner, so neither says anything about the package.
@@ -152,7 +152,8 @@ C9 came out of that. The fixes below were made while the core was drawn.
      - moderate (outside the specification's row)
      - The datasheet gives an absolute maximum input level from a stress
        sweep run past compression.
-     - the datasheet (pending)
+     - the datasheet's absolute maximum ratings, from `make absmax` at the
+       four corners at 3.465 V, driven at 1 GHz and 50 MHz
    * - C5
      - The two M3 devices have their bodies on different sources, so
        interleaving them puts two isolated p-wells in one deep n-well.
@@ -189,3 +190,45 @@ C9 came out of that. The fixes below were made while the core was drawn.
      - Crossings that a locked corner reproduces with `at` became rows; the
        rest are listed. The layout fault's entry rebuilds the layout.
      - doc/crossings.rst, the layout fault
+
+Review of the model and the quieter pre-driver
+----------------------------------------------
+
+The behavioural model, the wider pre-driver pair and the runs behind the
+datasheet were read against the plan's budgets. Nothing here eases a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With the stronger pre-driver, a Cfb drawn at 7 pF lifts the gain below
+       60 MHz by about 2 dB but no longer pulls the upper band edge under
+       1.2 GHz, so the planted Cfb fault passed every row.
+     - moderate
+     - A flatness row (gain at 1 GHz within 1 dB of the peak, the plan's tt
+       budget) holds the gain rise that R2 describes, and the Cfb fault now
+       fails it.
+     - flatness row (project), every corner; the Cfb fault
+   * - M2
+     - The stack reaches a larger swing at compression, so the stress at ss_cold
+       and 3.465 V is 1.749 V, above the plan's 1.65 V worst-corner budget,
+       and 1.8 V is reached 1.7 dB past input compression at 50 MHz.
+     - moderate (inside the specification's row)
+     - None in the circuit. The datasheet gives the absolute maximum input
+       level that `make absmax` finds.
+     - stress rows; the datasheet's absolute maximum ratings
+   * - M3
+     - The divider's vg2 and vcm taps settle in 550 to 1100 ns after a supply
+       ramp, against the plan's 100 ns for every bias, so the iq bench's
+       reading at the end of its hold was not settled at ss_hot.
+     - moderate
+     - The untrimmed current is read in the mid-scale code's own settled step.
+       The 1 GHz benches start from the operating point, which the
+       p1db_start row checks.
+     - iq rows; p1db_start row; block_divider in doc/crossings.rst

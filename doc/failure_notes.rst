@@ -108,6 +108,22 @@ lowered the two figures by only 0.25 to 0.3 dB (8.55 and 8.32 dB) for 16 mW
 more, so it was not kept. The terminations set a floor of about 3.5 dB at
 85 C on their own.
 
+The behavioural model then split the figure at ss with low resistors and
+capacitors into the pre-driver's own noise (5.9 times the 290 K source's
+share at the output), the core and load (1.0 times) and the source, so the
+pair had to get quieter. Runs of the model bench at that crossing with other
+pair sizes gave 8.41 dB for a 900 um pair at 15 mA, 8.20 dB for 1200 um, and
+7.88, 7.93 and 7.92 dB for 1200 um at 20 mA, 900 um at 25.5 mA and 1000 um at
+22.5 mA. The last was kept, because at ss_hot it leaves the pair more headroom
+than 25.5 mA through the loads, and it loses less input match than a 1200 um
+pair (-10.5 dB differential at 1.2 GHz against -9.4 dB, in the pre-driver's
+own S-parameters at that crossing). The crossings
+run of 23:29 UTC then gave 7.90, 7.70 and 7.14 dB at the three hot crossings,
+with no other row missed. The pair costs 25 mW more, and the lower pair output
+resistance (R_D with the pair's r_o, 74 ohm against 92 ohm at tt) moves the
+lower band edge up by about a third, to 37.0 MHz at ff_cold in the run of
+00:23 UTC. The core's own stress bench now drives the core through 74 ohm.
+
 Antiphase injection in the Rf-loop bench
 ----------------------------------------
 
@@ -189,3 +205,52 @@ from the limit. Raising vg3 from 0.920 to 0.925 of VDD and lowering vg2 from
 0.610 to 0.600 moves DC drop from M1 and M3 onto M2, which is the least
 stressed of the three. The core alone then peaks at 1.765 V (M1, ff at 85 C),
 1.753 V (M3, ss_cold) and 1.692 V (M2, tt).
+
+Model's upper band edge at ff_cold
+----------------------------------
+
+The first fit of the core's two-port had no path from drain to gate other than
+Rf and Cfb. It reproduced the gain at 1 GHz within 0.15 dB at every corner, but
+its reverse transfer was 7 to 11 % off between 3 and 5 GHz, and its upper band
+edge came out 8.2 % above the transistors' at ff_cold. Composing the blocks'
+simulated Y-parameters directly, without the fit, matched the whole driver's
+band edge within 0.01 %, so the blocks themselves were sound. A capacitance
+across the feedback path (the drawn Rf and its wiring, 6 to 12 fF) halved the
+fit's error, and the band edge then agreed within 3.5 %.
+
+Tail fault after the pre-driver change
+--------------------------------------
+
+The planted pre-driver fault, a tail written with a dropped digit, was first
+made against the 1530 um tail. The 2250 um tail no longer matched its context,
+so the patch was made again against the new line, and the figures it quotes
+were taken again from the model bench on the patched copy at tt.
+
+Untrimmed current read before the divider settled
+-------------------------------------------------
+
+The iq bench read the mid-scale current in the last 200 ns of the hold, 1 us
+after the 2 us supply ramp. The divider's vg2 and vcm taps settle to 1 % in 550
+to 1100 ns after the ramp (block_divider in doc/crossings.rst), with a time
+constant near 450 ns, so at ss_hot the current was still rising by about 1 %
+per 100 ns there. The whole run of 23:51 UTC read 11.34 % at ss_hot sample 6
+from that window, while the same part's code-8 step later in the sweep read
+about 2.5 % less error. The bench now takes the untrimmed current from the
+mid-scale code's own step of the sweep, and prints the hold's reading as
+iq_powerup_ma. A trial with the pre-driver's gate bias resistors at 8 kohm in
+place of 20 kohm did not shorten the settling, so the divider is the slow
+node, and the design was left as it is.
+
+Stack stress after the pre-driver change
+----------------------------------------
+
+The quieter, stronger pre-driver compresses later, so the stack is driven to a
+larger swing at the 1-dB point (op1db 14.69 dBm against 13.95 dBm at ss_cold).
+The stress row at ss_cold and 3.465 V rose from 1.653 V to 1.749 V (M3 at
+50 MHz), which is inside the specification's 1.8 V but above the plan's
+1.65 V budget for the worst corner. For the same reason `make absmax` found
+1.8 V 1.67 dB past input compression at ss_cold and 50 MHz, against 3.71 dB
+before. Raising vg3 would move about 35 mV of M3's drop onto M2, which already
+leads at tt and ss_hot, so it was not tried. The datasheet states the lower
+absolute maximum input.
+

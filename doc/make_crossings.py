@@ -9,13 +9,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-from make_docs import holds, limit_text
+from make_docs import holds, limit_text, printed_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "crossings"
 CONFIG = ROOT / "benches" / "crossings.toml"
 TARGET_MA = 40.0
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # block figures, as (label, unit, bench, figure)
 BLOCK_FIGURES = [
@@ -72,12 +71,7 @@ def bench_figures(corner, bench):
         return {}
     figures = {}
     for log in ("run.log", "command.log", "post.log"):
-        path = folders[0] / log
-        if path.exists():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE_LINE.match(line)
-                if match:
-                    figures[match[1].lower()] = float(match[2])
+        figures.update(printed_figures(folders[0] / log))
     return figures
 
 

@@ -57,6 +57,20 @@ def corner_of(where):
     return where.split()[0]
 
 
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def printed_figures(path):
+    """Figures a run's log prints as 'name = number', by lower-case name; none if the log is missing."""
+    figures = {}
+    if path.exists():
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                figures[match[1].lower()] = float(match[2])
+    return figures
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -172,8 +186,8 @@ of {every[high] - every[low]:.1f} dB, against {max(locked.values()) - min(locked
 alone. The low end comes with low resistors, whose pre-driver loads give less
 gain, and heat. The high end comes with high resistors and cold, fast
 transistors. The noise figure is worst at {worst_noise}, {noise[worst_noise]:.2f} dB
-against the 8 dB stretch line, because low resistors and heat lower the
-pre-driver's gain, so the stack's noise counts for more.
+{"against" if noise[worst_noise] > 8 else "within"} the 8 dB stretch line, because low resistors and heat lower the
+pre-driver's gain and heat its terminations, so the pair's and the stack's noise count for more.
 """
 
 

@@ -93,9 +93,11 @@ def ac_figures(freq, gain, at_hz=1e9):
     lower = int(below[-1])
     f_low = _cross_log(freq[lower], freq[lower + 1], gain_db[lower], gain_db[lower + 1], level)
 
+    gain_at = interp_log(freq, gain_db, at_hz)
     return {
-        "gain_db": interp_log(freq, gain_db, at_hz),
+        "gain_db": gain_at,
         "peak_db": peak_db,
+        "flatness_db": peak_db - gain_at,
         "f_high_hz": f_high,
         "f_low_hz": f_low,
     }
@@ -400,6 +402,67 @@ def largest(peaks_by_label):
         for name, value in peaks.items():
             if name not in result or value > result[name][0]:
                 result[name] = (value, label)
+    return result
+
+
+def step_peaks(time, drain, gate, source, body, edges):
+    """Peak |VDS|, |VGS| and |VDG| in each step of a sweep, one array per quantity."""
+    steps = [
+        terminal_peaks(time, drain, gate, source, body, low, high)
+        for low, high in zip(edges[:-1], edges[1:])
+    ]
+    return {name: np.array([peaks[name] for peaks in steps]) for name in ("vds", "vgs", "vdg")}
+
+
+def first_reaching(pin_dbm, peaks_by_label, limit):
+    """Input level at which the largest peak of any label first reaches the limit.
+
+    The largest peak of each step is interpolated linearly against the step's
+    input level (dBm). When no step reaches the limit, the largest peak of the
+    sweep and its level are given instead, with reached False.
+    """
+    pin = np.asarray(pin_dbm, dtype=float)
+    if pin.ndim != 1 or pin.size < 2:
+        raise MeasureError("a level search needs at least two steps")
+    _require_finite("input level", pin)
+    if np.any(np.diff(pin) <= 0):
+        raise MeasureError("input level does not rise from step to step")
+    if not peaks_by_label:
+        raise MeasureError("no devices to compare")
+
+    labels = list(peaks_by_label)
+    table = np.array([np.asarray(peaks_by_label[label], dtype=float) for label in labels])
+    if table.shape != (len(labels), pin.size):
+        raise MeasureError(f"every label needs one peak for each of the {pin.size} steps")
+    _require_finite("peak", table)
+
+    envelope = table.max(axis=0)
+    owner = table.argmax(axis=0)
+    top = int(np.argmax(envelope))
+    result = {
+        "peak_v": float(envelope[top]),
+        "peak_level_dbm": float(pin[top]),
+        "peak_label": labels[owner[top]],
+        "peak_step": top,
+    }
+
+    reaching = np.nonzero(envelope >= limit)[0]
+    if reaching.size == 0:
+        result.update(reached=False, level_dbm=None, label=None, step=None)
+        return result
+    step = int(reaching[0])
+    if step == 0:
+        raise MeasureError(
+            f"the first step already reaches {limit:g} V ({envelope[0]:.4f} V), "
+            "so the level lies below the sweep"
+        )
+    fraction = (limit - envelope[step - 1]) / (envelope[step] - envelope[step - 1])
+    result.update(
+        reached=True,
+        level_dbm=float(pin[step - 1] + fraction * (pin[step] - pin[step - 1])),
+        label=labels[owner[step]],
+        step=step,
+    )
     return result
 
 

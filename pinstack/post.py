@@ -153,6 +153,7 @@ def bench_ac(options):
     return [
         ("gain_db", figures["gain_db"]),
         ("peak_db", figures["peak_db"]),
+        ("flatness_db", figures["flatness_db"]),
         ("f_high_ghz", figures["f_high_hz"] / 1e9),
         ("f_low_mhz", figures["f_low_hz"] / 1e6),
     ]
@@ -199,7 +200,8 @@ def bench_p1db(options):
     ]
 
 
-def bench_stress(options):
+def check_sweeps(options):
+    """Each --file of a multi-file sweep needs its own frequency, steps, cycles and start."""
     counts = {
         name: len(getattr(options, name) or [])
         for name in ("file", "freq", "steps", "step_cycles", "read_cycles", "start")
@@ -208,6 +210,10 @@ def bench_stress(options):
         raise UsageError(
             "every --file needs its own --freq, --steps, --step-cycles, --read-cycles and --start"
         )
+
+
+def bench_stress(options):
+    check_sweeps(options)
     devices = read_devices(options.devices)
     stack = ("m1p", "m2p", "m3p")
     missing = [name for name in stack if name not in devices]
@@ -261,6 +267,77 @@ def bench_stress(options):
         figures.append((f"{quantity}_peak_v", value))
     for position, share in enumerate(shares, start=1):
         figures.append((f"share_m{position}", share))
+    return figures
+
+
+def frequency_label(freq):
+    """A figure-name label for a drive frequency: 1e9 gives 1ghz, 50e6 gives 50mhz."""
+    for scale, unit in ((1e9, "ghz"), (1e6, "mhz"), (1e3, "khz"), (1.0, "hz")):
+        if freq >= scale:
+            return f"{freq / scale:.6g}".replace(".", "p") + unit
+    raise UsageError(f"drive frequency {freq:g} Hz is below 1 Hz")
+
+
+def bench_absmax(options):
+    check_sweeps(options)
+    labels = [frequency_label(freq) for freq in options.freq]
+    if len(set(labels)) != len(labels):
+        raise UsageError("two files are driven at the same frequency")
+    devices = read_devices(options.devices)
+
+    figures = []
+    for index, name in enumerate(options.file):
+        freq, steps, label = options.freq[index], options.steps[index], labels[index]
+        path = run_path(name)
+        time, vectors, result = read_sweep(
+            path,
+            freq,
+            steps,
+            options.step_cycles[index],
+            options.read_cycles[index],
+            options.start[index],
+        )
+        options.notes.append(f"absmax: {label} compresses at step {result['step'] + 1} of {steps}")
+
+        # Refuse a sweep that stops short, because a level it does not reach
+        # may lie just beyond its end.
+        past = float(result["pin_dbm"][-1] - result["ip1db_dbm"])
+        if past < options.past_db:
+            raise MeasureError(
+                f"{name}: the last step lies {past:.2f} dB past compression, "
+                f"{options.past_db:g} dB are needed; add steps"
+            )
+
+        edges = measure.step_edges(freq, steps, options.step_cycles[index], options.start[index])
+        peaks = {}
+        for device, terminals in devices.items():
+            drain, gate, source, body = (
+                node_voltage(vectors, terminal, path, len(time)) for terminal in terminals
+            )
+            for quantity, values in measure.step_peaks(time, drain, gate, source, body, edges).items():
+                peaks[(device, quantity)] = values
+
+        found = measure.first_reaching(result["pin_dbm"], peaks, options.limit)
+        device, quantity = found["peak_label"]
+        options.notes.append(
+            f"absmax: {label} largest peak {found['peak_v']:.4f} V on {device} {quantity} "
+            f"at step {found['peak_step'] + 1} of {steps}"
+        )
+        figures.append((f"ip1db_{label}_dbm", result["ip1db_dbm"]))
+        figures.append((f"past_{label}_db", past))
+        figures.append((f"reached_{label}", 1.0 if found["reached"] else 0.0))
+        if found["reached"]:
+            device, quantity = found["label"]
+            options.notes.append(
+                f"absmax: {label} reaches {options.limit:g} V on {device} {quantity} "
+                f"at step {found['step'] + 1} of {steps}"
+            )
+            figures.append((f"level_{label}_dbm", found["level_dbm"]))
+            figures.append((f"margin_{label}_db", found["level_dbm"] - result["ip1db_dbm"]))
+        else:
+            options.notes.append(f"absmax: {label} stays below {options.limit:g} V over the sweep")
+        figures.append((f"peak_{label}_v", found["peak_v"]))
+        figures.append((f"peak_level_{label}_dbm", found["peak_level_dbm"]))
     return figures
 
 
@@ -431,6 +508,18 @@ def build_parser():
     stress.add_argument("--start", type=finite_float, action="append")
     stress.add_argument("--devices", required=True)
     stress.set_defaults(handler=bench_stress)
+
+    absmax = benches.add_parser("absmax")
+    absmax.add_argument("--file", action="append")
+    absmax.add_argument("--freq", type=positive_float, action="append")
+    absmax.add_argument("--steps", type=count, action="append")
+    absmax.add_argument("--step-cycles", type=count, action="append")
+    absmax.add_argument("--read-cycles", type=count, action="append")
+    absmax.add_argument("--start", type=finite_float, action="append")
+    absmax.add_argument("--devices", required=True)
+    absmax.add_argument("--limit", type=positive_float, default=1.8)
+    absmax.add_argument("--past-db", type=positive_float, required=True)
+    absmax.set_defaults(handler=bench_absmax)
 
     tone = benches.add_parser("tone")
     tone.add_argument("--file", default="tone.txt")

@@ -50,3 +50,26 @@ def test_fixture_without_trim_drivers_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(iq, "ROOT", tmp_path)
     with pytest.raises(MeasureError):
         iq.bench_text(3.3)
+
+
+def staircase(hold_current, current_of_code, points_per_step=200):
+    """A summed choke current that sits at hold_current through the hold and then steps with the code."""
+    time = np.linspace(0, iq.code_start(16), 16 * points_per_step + 4000)
+    current = np.full_like(time, hold_current)
+    for code in range(16):
+        inside = (time >= iq.code_start(code)) & (time < iq.code_start(code + 1))
+        current[inside] = current_of_code(code)
+    return time, current
+
+
+def test_reduction_reads_mid_scale_in_the_sweep():
+    # a hold still 3 mA low, as after a slow power-up, must not count as the untrimmed current
+    time, current = staircase(36e-3, lambda code: 36e-3 + 0.5e-3 * code)
+    powerup, by_code, best = iq.reduction(time, current)
+    assert powerup == pytest.approx(36e-3, rel=1e-4)
+    assert by_code[iq.MID_SCALE] == pytest.approx(40e-3, rel=1e-4)
+    assert best == 8
+    time, current = staircase(40e-3, lambda code: 44e-3 - 0.5e-3 * code)
+    assert iq.reduction(time, current)[2] == 8
+    with pytest.raises(MeasureError):
+        iq.reduction(time[:100], current[:100])

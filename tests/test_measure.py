@@ -69,6 +69,19 @@ def test_lower_corner_is_the_one_next_to_the_peak():
     assert figures["f_low_hz"] == pytest.approx(f_low, rel=0.01)
 
 
+def test_flatness_of_a_low_shelf():
+    # a 2 dB shelf below 50 MHz over a flat band, as when the Rf loop opens in the band
+    freq = np.logspace(6, np.log10(20e9), 200)
+    shelf = 10 ** (2 / 20)
+    gain = band_pass(freq, f_low=2e6) * (1 + (shelf - 1) / (1 + 1j * freq / 50e6))
+    figures = measure.ac_figures(freq, gain)
+    assert figures["flatness_db"] == pytest.approx(
+        figures["peak_db"] - 20 * np.log10(abs(band_pass(1e9, f_low=2e6))), abs=0.02)
+    assert 2.0 < figures["flatness_db"] < 2.5
+    flat = measure.ac_figures(freq, band_pass(freq, f_low=2e6))
+    assert flat["flatness_db"] == pytest.approx(20 * np.log10(10 / abs(band_pass(1e9, f_low=2e6))), abs=0.02)
+
+
 def test_high_pass_has_no_upper_corner():
     freq = np.logspace(6, np.log10(20e9), 60)
     gain = (1j * freq / 10e6) / (1 + 1j * freq / 10e6)

@@ -8,7 +8,7 @@ import pytest
 from scipy.optimize import brentq
 
 from pinstack import post
-from signals import stepped_tanh
+from signals import run_main, stepped_tanh, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -21,15 +21,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def run(argv, folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.chdir(ROOT)
-    code = post.main(argv)
-    captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, captured.err
+    return run_main(post.main, argv, folder, monkeypatch, capsys, cwd=ROOT)
 
 
 def fails(argv, folder, monkeypatch, capsys, message):
@@ -40,11 +32,6 @@ def fails(argv, folder, monkeypatch, capsys, message):
     assert message in err
 
 
-def write_wrdata(path, names, columns):
-    with open(path, "w") as handle:
-        handle.write("".join(f" {name:<15}" for name in names) + "\n")
-        for row in zip(*columns):
-            handle.write("".join(f"{value: .8e} " for value in row) + "\n")
 
 
 def sweep(freq, steps, step_cycles, start, points_per_cycle=40, seed=7):
@@ -272,7 +259,7 @@ def test_command_line_exit_codes():
     good = subprocess.run(command + ["ac"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert good.returncode == 0
     assert [line.split(" = ")[0] for line in good.stdout.splitlines()] == [
-        "gain_db", "peak_db", "f_high_ghz", "f_low_mhz"
+        "gain_db", "peak_db", "flatness_db", "f_high_ghz", "f_low_mhz"
     ]
     bad = subprocess.run(command + ["ac", "--file", "ac_nan.txt"], cwd=ROOT, env=environment,
                          capture_output=True, text=True)

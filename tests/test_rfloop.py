@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from pinstack import measure, post
+from pinstack import deck, measure, post
 from pinstack.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -359,7 +359,7 @@ def test_fixture_without_the_top_level_fails(tmp_path, monkeypatch):
     (tmp_path / "circuits").mkdir()
     (tmp_path / "benches" / "fixture.spice").write_text("* no top level\n")
     (tmp_path / "circuits" / "pinstack.spice").write_text("xcore a b core\n")
-    monkeypatch.setattr(rfloop, "ROOT", tmp_path)
+    monkeypatch.setattr(deck, "ROOT", tmp_path)
     with pytest.raises(MeasureError, match="does not include the top level"):
         rfloop.fixture_text()
 
@@ -367,4 +367,4 @@ def test_fixture_without_the_top_level_fails(tmp_path, monkeypatch):
 def test_run_parameters_follow_the_fixture(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* ff_cold\n.include models.spice\n.temp -40\n.param vdd=3.465\n.param lbond=1n\n")
-    assert rfloop.run_params(header) == [".param vdd=3.465", ".param lbond=1n"]
+    assert deck.run_params(header) == [".param vdd=3.465", ".param lbond=1n"]

@@ -22,58 +22,66 @@ INN --[                    ]--+   (diff pair)  --Cc--+-- stack B  |
 ## Results
 
 The table is written by `doc/make_docs.py` (`make docs`) from the values of the
-last whole sign-off run of `signoff/pinstack.toml`. Every figure comes from
-transistor-level simulation with the core as its extracted layout (capacitance
-only, parallel fingers merged) and the pre-driver and divider as schematics with
-estimated wire loads. signoff's report calls these schematic figures, because
-two of the three blocks have no layout.
+last whole sign-off run of `signoff/pinstack.toml`. Every figure except the
+model rows comes from transistor-level simulation with the core as its extracted
+layout (capacitance only, parallel fingers merged) and the pre-driver and
+divider as schematics with estimated wire loads. signoff's report calls these
+schematic figures, because two of the three blocks have no layout. The model
+rows (model_*, oip3) come from the behavioural model, fitted in the same run
+from block simulations on the same netlists, and compared there with the whole
+driver.
 
 <!-- results begin -->
-From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-20 22:21 UTC (verdict OPEN). Rows with mismatch samples or package combinations show the worst at each corner.
+From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-21 00:23 UTC (verdict PASS). Rows with mismatch samples or package combinations show the worst at each corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| gain | ≥ 12 dB | 18.71 | 18.14 | 21.16 | 20.1 | met |
-| f_high | ≥ 1.2 GHz | 3.414 | 2.883 | 3.316 | 4.615 | met |
-| f_low | ≤ 50 MHz | 19.81 | 15.45 | 17.52 | 28.5 | met |
-| op1db | ≥ 8 dBm | 13.16 | 13.11 | 13.95 | 12.39 | met |
-| k | ≥ 1 | 5.73 | 4.197 | 3.503 | 6.502 | met |
+| gain | ≥ 12 dB | 21.38 | 20.69 | 23.83 | 22.84 | met |
+| f_high | ≥ 1.2 GHz | 3.291 | 2.777 | 3.183 | 4.456 | met |
+| f_low | ≤ 50 MHz | 25.69 | 20.18 | 22.92 | 36.97 | met |
+| op1db | ≥ 8 dBm | 14.12 | 13.76 | 14.69 | 13.07 | met |
+| k | ≥ 1 | 3.371 | 2.661 | 2.2 | 3.784 | met |
 | mu | ≥ 1 | 1.037 | 1.032 | 1.032 | 1.042 | met |
-| bias_loop | ≥ 45 deg | 81.54 | 82.12 | 81.24 | 80.37 | met |
-| stress_vds | ≤ 1.8 V | 1.584 | 1.616 | 1.653 | 1.562 | met |
-| stress_vgs | ≤ 1.8 V | 1.141 | 1.21 | 1.219 | 1.036 | met |
-| stress_vdg | ≤ 1.8 V | 0.8276 | 0.8244 | 0.8814 | 0.9006 | met |
-| iq_trimmed | ≤ 5 % | 0.5674 | 0.3962 | 0.9851 | 0.9562 | met |
-| iq_trimmed_mismatch | ≤ 5 % | 1.136 (worst of 20) | 1.151 (worst of 20) | 0.8968 (worst of 20) | 1.211 (worst of 20) | met |
-| iq_untrimmed | ≤ 5 % | 6.512 (worst of 20) | 10.88 (worst of 20) | 9.606 (worst of 20) | 4.888 (worst of 20) | missed (stretch) |
-| power | ≤ 330 mW | 209.7 |  |  |  | met |
-| function_typical | ≥ 12 dB | 18.66 |  |  |  | met |
-| function | ≥ 12 dB | 18.66 | 18.09 | 21.09 | 20.03 | met |
-| model_gain | ≤ 0.5 dB |  |  |  |  | not measured |
-| oip3 | ≥ 18 dBm |  |  |  |  | not measured (stretch) |
-| nf | ≤ 8 dB | 6.965 | 7.652 | 5.334 | 6.113 | met (stretch) |
-| stress_vbs | ≤ 1.95 V | 1.479 | 1.455 | 1.431 | 1.52 | met |
-| powerup_vds | ≤ 1.8 V | 1.435 | 1.504 | 1.596 | 1.393 | met |
-| powerup_vgs | ≤ 1.8 V | 1.024 | 1.038 | 1.06 | 0.9409 | met |
-| powerup_vdg | ≤ 1.8 V | 0.9462 | 0.9685 | 1.015 | 0.9181 | met |
-| powerup_vbs | ≤ 1.95 V | 1.082 | 1.012 | 1.001 | 1.172 | met |
-| p1db_trimmed | ≤ 5 % | 0.4825 | 0.4465 | 0.9067 | 1.069 | met |
-| p1db_start | ≤ 1 % | 0.0465 | 0.04635 | 0.07762 | 0.03075 | met |
-| stress_trimmed | ≤ 5 % | 0.5155 | 1.193 | 0.8355 | 1.069 | met |
-| gain_mismatch | ≥ 12 dB | 18.62 (worst of 20) | 18.08 (worst of 20) | 21.06 (worst of 20) | 20.02 (worst of 20) | met |
-| f_high_mismatch | ≥ 1.2 GHz | 3.391 (worst of 20) | 2.874 (worst of 20) | 3.291 (worst of 20) | 4.601 (worst of 20) | met |
-| f_low_mismatch | ≤ 50 MHz | 19.93 (worst of 20) | 15.58 (worst of 20) | 17.63 (worst of 20) | 28.73 (worst of 20) | met |
-| k_package | ≥ 1 | 5.73 (worst of 4) | 4.196 (worst of 4) | 3.503 (worst of 4) | 6.501 (worst of 4) | met |
+| bias_loop | ≥ 45 deg | 81.54 | 82.12 | 81.25 | 80.38 | met |
+| stress_vds | ≤ 1.8 V | 1.637 | 1.644 | 1.749 | 1.611 | met |
+| stress_vgs | ≤ 1.8 V | 1.176 | 1.226 | 1.256 | 1.068 | met |
+| stress_vdg | ≤ 1.8 V | 0.9941 | 0.8748 | 0.9847 | 1.051 | met |
+| iq_trimmed | ≤ 5 % | 0.5539 | 0.4219 | 0.9661 | 0.9701 | met |
+| iq_trimmed_mismatch | ≤ 5 % | 1.15 (worst of 20) | 1.126 (worst of 20) | 0.9081 (worst of 20) | 1.224 (worst of 20) | met |
+| iq_untrimmed | ≤ 5 % | 6.1 (worst of 20) | 8.846 (worst of 20) | 8.404 (worst of 20) | 5.17 (worst of 20) | missed (stretch) |
+| power | ≤ 330 mW | 246.9 |  |  |  | met |
+| function_typical | ≥ 12 dB | 21.3 |  |  |  | met |
+| function | ≥ 12 dB | 21.3 | 20.61 | 23.72 | 22.74 | met |
+| model_gain | ≤ 0.5 dB | 0.05585 | 0.1111 | 0.05357 | 0.02735 | met |
+| oip3 | ≥ 18 dBm | 23.12 | 22.98 | 24.1 | 22.66 | met (stretch) |
+| nf | ≤ 8 dB | 6.151 | 6.78 | 4.686 | 5.386 | met (stretch) |
+| stress_vbs | ≤ 1.95 V | 1.578 | 1.495 | 1.528 | 1.611 | met |
+| powerup_vds | ≤ 1.8 V | 1.435 | 1.504 | 1.602 | 1.397 | met |
+| powerup_vgs | ≤ 1.8 V | 1.016 | 1.037 | 1.053 | 0.9407 | met |
+| powerup_vdg | ≤ 1.8 V | 0.9601 | 0.9829 | 1.026 | 0.9175 | met |
+| powerup_vbs | ≤ 1.95 V | 1.08 | 1.01 | 0.999 | 1.171 | met |
+| p1db_trimmed | ≤ 5 % | 0.4689 | 0.4723 | 0.8877 | 1.083 | met |
+| p1db_start | ≤ 1 % | 0.08102 | 0.0783 | 0.1333 | 0.056 | met |
+| stress_trimmed | ≤ 5 % | 0.5264 | 1.182 | 0.8452 | 1.083 | met |
+| gain_mismatch | ≥ 12 dB | 21.3 (worst of 20) | 20.65 (worst of 20) | 23.75 (worst of 20) | 22.78 (worst of 20) | met |
+| f_high_mismatch | ≥ 1.2 GHz | 3.269 (worst of 20) | 2.768 (worst of 20) | 3.162 (worst of 20) | 4.443 (worst of 20) | met |
+| f_low_mismatch | ≤ 50 MHz | 25.91 (worst of 20) | 20.38 (worst of 20) | 23.11 (worst of 20) | 37.27 (worst of 20) | met |
+| k_package | ≥ 1 | 3.371 (worst of 4) | 2.66 (worst of 4) | 2.2 (worst of 4) | 3.784 (worst of 4) | met |
 | mu_package | ≥ 1 | 1.007 (worst of 4) | 1.006 (worst of 4) | 1.006 (worst of 4) | 1.009 (worst of 4) | met |
-| rf_loop | ≥ 45 deg | 94.92 | 103.8 | 96.13 | 78.61 | met |
-| rf_loop_package | ≥ 45 deg | 94.92 (worst of 4) | 103.8 (worst of 4) | 96.13 (worst of 4) | 78.61 (worst of 4) | met |
-| nf_ff_hot | ≤ 8 dB |  |  |  | 8.668 | missed (stretch) |
+| rf_loop | ≥ 45 deg | 94.9 | 103.8 | 96.11 | 78.6 | met |
+| rf_loop_package | ≥ 45 deg | 94.9 (worst of 4) | 103.8 (worst of 4) | 96.11 (worst of 4) | 78.6 (worst of 4) | met |
+| nf_ff_hot | ≤ 8 dB |  |  |  | 7.698 | met (stretch) |
+| flatness | ≤ 1 dB | 0.2114 | 0.3672 | 0.2475 | 0.05736 | met |
+| model_f_high | ≤ 10 % | 1.46 | 0.008971 | 1.042 | 2.877 | met |
+| model_f_low | ≤ 10 % | 0.9474 | 0.4534 | 0.2554 | 1.406 | met |
+| model_nf | ≤ 0.5 dB | 0.02006 | 0.02392 | 0.0175 | 0.01316 | met |
+| model_trim | ≤ 1 % | 0.05675 | 0.1427 | 0.1338 | 0.06875 | met |
 
 The drawn core alone, from the same run of `make check` on signoff/core.toml (verdict PASS, with DRC and LVS):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| stress_vds | ≤ 1.8 V | 1.692 | 1.685 | 1.753 | 1.713 | met |
+| stress_vds | ≤ 1.8 V | 1.678 | 1.675 | 1.74 | 1.695 | met |
 <!-- results end -->
 
 | Pin | Direction | Description |
@@ -102,6 +110,24 @@ at its own operating point first and is measured at the code it picked.
 `doc/crossings.rst` gives the code chosen and the current reached at each
 crossing of the specification's ranges.
 
+## Behavioural model
+
+`pinstack/model.py` describes the driver as the half circuit of its
+differential path: the pre-driver as a transconductance with its input coupling
+and one pole into R_D and C_D, and each arm as a shunt-feedback stage with Cc,
+Rb, Rf, Cfb and the stack's transconductance. A memoryless cubic in the
+pre-driver and a square and cubic law in the stack give IM3 for any two tones,
+and the same network refers each block's noise to the input. The command bench
+`model` (`benches/model.py`) fits these parameters at every corner from
+simulations of the pre-driver and the core on their own, with the core as its
+extracted layout, and then compares the model with the whole driver on gain at
+1 GHz, both band edges, noise figure and the current at every trim code.
+`doc/model.rst` gives the equations and the fits.
+
+pinstack has no logic. The trim code is a static pin whose inverters are
+transistors in the trim array, so the project has no RTL, no logic bench and no
+OpenROAD flow.
+
 ## Running it
 
 Two commands set up and run the sign-off, and then the tests:
@@ -119,8 +145,15 @@ LVS). It prints the open items of `signoff/pending` after both verdicts. CI runs
 8 cores the whole of `make check` took 414 s in the CI run on a clean clone that finished at 2026-12-20 22:40 UTC,
 against a budget of 30 minutes.
 `make sim BENCH=p1db CORNER=ss_hot` runs one bench at one corner while
-designing, and `make crossings` runs the block benches and the main benches at
-the crossings of the specification's ranges, outside CI.
+designing. Longer records run outside CI, each after a whole sign-off run:
+
+| Target | Record |
+|---|---|
+| `make crossings` | block benches and main benches at the crossings of the specification's ranges, written to `doc/crossings.rst` |
+| `make absmax` | the stress sweep carried past compression at 3.465 V, for the absolute maximum input level |
+| `make twotone` | two-tone IM3 of the whole driver on transistors beside the model's, written to `doc/twotone.rst` |
+| `make datasheet` | `doc/datasheet.rst` and its plots, from the last sign-off run and `make absmax` |
+| `make docs` | the results above, the error budget |
 
 The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 kit under
 `PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`,
@@ -133,6 +166,9 @@ failed is on the pending list in `signoff/pending`, which CI prints.
 
 | File | Content |
 |---|---|
+| `doc/datasheet.rst` | the datasheet: pins, operating conditions, trim, every figure with its source and run, absolute maximum ratings |
+| `doc/model.rst` | the behavioural model's equations and how its parameters are fitted |
+| `doc/twotone.rst` | two-tone intermodulation on transistors beside the model |
 | `doc/design_review.rst` | faults found in the plan and in the review of the whole driver, their fixes and the runs that cover them |
 | `doc/error_budget.rst` | spread of gain, band edges and quiescent current over corners, crossings and mismatch, schematic against extracted core, and what the trim recovers |
 | `doc/crossings.rst` | every bench at the crossings of the specification's ranges, with every miss |
