@@ -254,3 +254,27 @@ before. Raising vg3 would move about 35 mV of M3's drop onto M2, which already
 leads at tt and ss_hot, so it was not tried. The datasheet states the lower
 absolute maximum input.
 
+Untrimmed current spread
+------------------------
+
+The untrimmed current at code 8 misses the 5 % stretch line at every corner,
+8.85 % at worst on the extracted core (ss_hot, sample 6, run of 00:23 UTC),
+while the trim brings every part within 1.22 %. Three trials were run on the
+schematic core, each with the iq bench over 20 mismatch samples at the four
+corners, against the unchanged schematic at 7.74, 9.60, 10.07 and 8.29 % (tt,
+ss_hot, ss_cold, ff_cold):
+
+1. The NMOS mirror output 2.7 % wider, to centre code 8 between the corners:
+   7.17, 7.22, 7.43 and 10.51 %. The centres moved, the spread did not.
+2. Replica slices at 1/8 of M1 and M2 in place of 1/16, with the PMOS base
+   and the trim units doubled to keep the ratio: 6.73, 8.70, 9.12 and 6.75 %,
+   and the bias loop margin fell from about 80 to 72 degrees.
+3. Trial 2 with the NMOS mirror, the follower sink and the pre-driver tail at
+   L = 2 um: 6.82, 12.03, 9.19 and 5.81 %. The longer devices shift the ratio
+   at ss_hot by several percent, so every sample there fell outside.
+
+Sample 10 was the worst part at every corner in all four runs, so its offset
+sits in a device that none of the trials touched, and halving the replica's
+mismatch bought about 1 %. None was kept. The trim exists to take up this
+spread, and the untrimmed figure stays reported.
+
