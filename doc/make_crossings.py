@@ -3,13 +3,12 @@
 
 import csv
 import datetime
-import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from make_docs import holds, limit_text, printed_figures
+from make_docs import exit_status, holds, limit_text, printed_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "crossings"
@@ -75,16 +74,6 @@ def bench_figures(corner, bench):
     return figures
 
 
-def exit_status(corner):
-    path = RUNS / f"{corner}.log"
-    if not path.exists():
-        fail(f"{path.relative_to(ROOT)} is missing; run 'make crossings' first")
-    match = re.search(r"^exit (\d+)$", path.read_text(), re.M)
-    if not match:
-        fail(f"{path.relative_to(ROOT)} has no exit status")
-    return int(match[1])
-
-
 def number(value):
     return "" if value is None else f"{value:.4g}"
 
@@ -121,7 +110,7 @@ def main():
     for name in names:
         for bench in {bench for _, _, bench, _ in BLOCK_FIGURES}:
             figures[name][bench] = bench_figures(name, bench)
-    statuses = {name: exit_status(name) for name in names}
+    statuses = {name: exit_status(RUNS / f"{name}.log", "crossings", fail) for name in names}
 
     corner_rows = []
     for corner in crossing:

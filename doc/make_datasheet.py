@@ -24,7 +24,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
 
+from make_docs import limit_text  # noqa: E402
 import iq as iq_bench  # noqa: E402
 from pinstack import measure  # noqa: E402
 from pinstack.measure import MeasureError  # noqa: E402
@@ -309,15 +311,6 @@ def conditions_text(row, corners):
     return ", ".join(parts)
 
 
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    return " and ".join(parts)
-
-
 def number(value):
     return "" if value is None else f"{value:.4g}"
 
@@ -595,7 +588,7 @@ def figure_rows(config, table, run_info, label, gaps, extra=""):
             cells = ["", "", ""]
         conditions = ", ".join(part for part in (extra, conditions_text(row, config["corner"])) if part)
         body.append([f"{escape(LABELS.get(row['name'], row.get('about', row['name'])))} ({row['name']})",
-                     conditions, *cells, row.get("unit", ""), limit_text(row), f"{source}, run {label}", status])
+                     conditions, *cells, row.get("unit", ""), limit_text(row, unit=False), f"{source}, run {label}", status])
     return body, model_rows
 
 
@@ -648,7 +641,7 @@ def package_section(config, table):
         case = ", ".join(package_case(key, [conditions[key]]) for key in PARAMETERS if key in conditions)
         body.append([f"{LABELS.get(packaged, packaged)} ({packaged})", f"{base.value:.4g} ({base.where})",
                      f"{spread_worst.value:.4g} ({corner}, {case})", rows[packaged].get("unit", ""),
-                     limit_text(rows[packaged])])
+                     limit_text(rows[packaged], unit=False)])
     table_text = list_table(["Figure", "Worst, nominal package", "Worst over the package cases", "Unit",
                              "Limit"], body)
     return f"""{heading("Package assumptions")}
@@ -749,7 +742,7 @@ def model_section(model_rows, report, gaps):
         if entries:
             low, middle, high, _ = spread(entries)
             body.append([f"{row['name']} ({row['figure']})", number(low), number(middle), number(high),
-                         row.get("unit", ""), limit_text(row), status])
+                         row.get("unit", ""), limit_text(row, unit=False), status])
         else:
             text = f"{row['name']} ({row['figure']}): not run." + (f" Pending: {reason}." if reason else "")
             absent.append(paragraph(text, "- ", "  "))

@@ -71,13 +71,24 @@ def printed_figures(path):
     return figures
 
 
-def limit_text(row):
+def limit_text(row, unit=True):
     parts = []
     if "min" in row:
         parts.append(f"≥ {row['min']:g}")
     if "max" in row:
         parts.append(f"≤ {row['max']:g}")
-    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+    return " and ".join(parts) + (f" {row['unit']}" if unit and row.get("unit") else "")
+
+
+def exit_status(path, target, stop):
+    """The exit status that a make target wrote at the end of a run's log; stop reports a missing one."""
+    name = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    if not path.exists():
+        stop(f"{name} is missing; run 'make {target}' first")
+    match = re.search(r"^exit (\d+)$", path.read_text(), re.M)
+    if not match:
+        stop(f"{name} has no exit status")
+    return int(match[1])
 
 
 def worst(row, numbers):

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 sys.path.insert(0, str(ROOT / "doc"))
 
-from make_docs import printed_figures  # noqa: E402
+from make_docs import exit_status, printed_figures  # noqa: E402
 from pinstack.measure import MeasureError  # noqa: E402
 
 RUNS = ROOT / "build" / "twotone"
@@ -57,15 +57,9 @@ def compression_dbm(runs, corner):
 
 def read_run(runs, corner):
     """The twotone bench's figures at one corner, or the reason it gave none."""
-    status_log = runs / f"{corner}.log"
-    if not status_log.exists():
-        fail(f"the two-tone runs hold no {corner}.log; run 'make twotone' first")
-    match = re.search(r"^exit (\d+)$", status_log.read_text(), re.M)
-    if not match:
-        fail(f"{status_log.name} has no exit status")
-
+    status = exit_status(runs / f"{corner}.log", "twotone", fail)
     record = {
-        "corner": corner, "exit": int(match[1]), "figures": {}, "levels": [], "stopped": None,
+        "corner": corner, "exit": status, "figures": {}, "levels": [], "stopped": None,
         "finished": None, "ip1db_dbm": compression_dbm(runs, corner),
     }
     folder = bench_folder(runs, corner, "twotone")

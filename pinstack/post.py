@@ -478,6 +478,16 @@ count = checked(int, "a whole number", lambda value: value >= 1, "must be at lea
 finite_float = checked(float, "a number", math.isfinite, "is not finite")
 
 
+def add_sweep_options(parser):
+    """One --file with its own frequency, steps, cycles and start for each drive of a sweep."""
+    parser.add_argument("--file", action="append")
+    parser.add_argument("--freq", type=positive_float, action="append")
+    parser.add_argument("--steps", type=count, action="append")
+    parser.add_argument("--step-cycles", type=count, action="append")
+    parser.add_argument("--read-cycles", type=count, action="append")
+    parser.add_argument("--start", type=finite_float, action="append")
+
+
 def build_parser():
     parser = Parser(prog="python3 -m pinstack.post")
     benches = parser.add_subparsers(dest="bench", metavar="BENCH", required=True)
@@ -500,22 +510,12 @@ def build_parser():
     p1db.set_defaults(handler=bench_p1db)
 
     stress = benches.add_parser("stress")
-    stress.add_argument("--file", action="append")
-    stress.add_argument("--freq", type=positive_float, action="append")
-    stress.add_argument("--steps", type=count, action="append")
-    stress.add_argument("--step-cycles", type=count, action="append")
-    stress.add_argument("--read-cycles", type=count, action="append")
-    stress.add_argument("--start", type=finite_float, action="append")
+    add_sweep_options(stress)
     stress.add_argument("--devices", required=True)
     stress.set_defaults(handler=bench_stress)
 
     absmax = benches.add_parser("absmax")
-    absmax.add_argument("--file", action="append")
-    absmax.add_argument("--freq", type=positive_float, action="append")
-    absmax.add_argument("--steps", type=count, action="append")
-    absmax.add_argument("--step-cycles", type=count, action="append")
-    absmax.add_argument("--read-cycles", type=count, action="append")
-    absmax.add_argument("--start", type=finite_float, action="append")
+    add_sweep_options(absmax)
     absmax.add_argument("--devices", required=True)
     absmax.add_argument("--limit", type=positive_float, default=1.8)
     absmax.add_argument("--past-db", type=positive_float, required=True)
