@@ -142,7 +142,7 @@ make check
 whole driver) and on `signoff/core.toml` (the drawn core alone, with DRC and
 LVS). It prints the open items of `signoff/pending` after both verdicts. CI runs
 `.ci/run`, which installs what the project uses and then runs `make check`. On
-8 cores the whole of `make check` took 459 s in the CI run on a clean clone that finished at 2026-12-21 00:41 UTC,
+8 cores the whole of `make check` took 470 s in the CI run on a clean clone that finished at 2026-12-21 01:05 UTC,
 against a budget of 30 minutes.
 `make sim BENCH=p1db CORNER=ss_hot` runs one bench at one corner while
 designing. Longer records run outside CI, each after a whole sign-off run:
