@@ -83,24 +83,27 @@ twotone: layout
 datasheet:
 	$(PYTHON) doc/make_datasheet.py
 
-# the drawn core: GDS, its merged extraction for the benches, and the picture in doc/
+# the drawn blocks: GDS, the merged extraction for the benches, and the pictures in doc/
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS := core
 
-layout: build/layout/core.gds build/layout/core.extracted.spice
+layout: $(foreach block,$(BLOCKS),build/layout/$(block).gds build/layout/$(block).extracted.spice)
 
-build/layout/core.gds: layout/core.tcl
+extract: $(foreach block,$(BLOCKS),build/layout/$(block).extracted.spice)
+
+build/layout/core.gds: layout/core_bias.tcl
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
-	@test -s $@ || { tail -20 build/layout/core.log; echo "no $@"; exit 1; }
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no $@"; exit 1; }
 
-extract: build/layout/core.extracted.spice
-
-build/layout/core.extracted.spice: build/layout/core.gds layout/extract.tcl layout/merge_fingers.py circuits/core.spice
-	rm -f build/layout/ext/core.spice $@
-	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
-	@test -s build/layout/ext/core.spice || { tail -20 build/layout/extract.log; exit 1; }
-	$(PYTHON) layout/merge_fingers.py build/layout/ext/core.spice circuits/core.spice core $@
+build/layout/%.extracted.spice: build/layout/%.gds layout/extract.tcl layout/merge_fingers.py circuits/%.spice
+	rm -f build/layout/$*/ext/$*.spice $@
+	CELL=$* $(MAGIC) layout/extract.tcl < /dev/null > build/layout/$*.extract.log 2>&1
+	@test -s build/layout/$*/ext/$*.spice || { tail -20 build/layout/$*.extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/$*/ext/$*.spice circuits/$*.spice $* $@
 
 layout-png: build/layout/core.gds
 	klayout -zz -r layout/render.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png

@@ -1,19 +1,20 @@
-# flat extraction of the drawn core, capacitance only, one device per finger
-# make extract runs: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl
+# flat extraction of one drawn block, capacitance only, one device per finger
+# make extract runs: CELL=core magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl
 
 drc off
-file mkdir build/layout/ext
-cd build/layout/ext
+set cell $env(CELL)
+file mkdir build/layout/$cell/ext
+cd build/layout/$cell/ext
 path search ../mag
-load core
+load $cell
 
 # Flattened first: extracted by hierarchy, the deep n-well cells lend their p-well
 # node to the substrate, and the wiring capacitance to substrate lands on n2n.
-flatten core_flat
-load core_flat
-cellname delete core
-cellname rename core_flat core
-load core
+flatten ${cell}_flat
+load ${cell}_flat
+cellname delete $cell
+cellname rename ${cell}_flat $cell
+load $cell
 select top cell
 extract no resistance
 extract do aliases
@@ -25,5 +26,5 @@ ext2spice subcircuit top on
 # multiplies again, so merge_fingers.py joins the fingers instead.
 ext2spice merge none
 ext2spice cthresh 0
-ext2spice -o core.spice core
+ext2spice -o $cell.spice $cell
 quit -noprompt

@@ -1,6 +1,6 @@
 """Merge the parallel fingers of a flat Magic extraction into one device each.
 
-    python3 layout/merge_fingers.py build/layout/ext/core.spice circuits/core.spice core OUT
+    python3 layout/merge_fingers.py build/layout/core/ext/core.spice circuits/core.spice core OUT
 """
 
 import re
