@@ -2,12 +2,12 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pinstack.toml
-CORE_CONFIG := signoff/core.toml
+SIGNOFF_CONFIGS := pinstack core
 BENCH ?= ac
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: setup test signoff check sim lock docs datasheet schematic-figures crossings absmax twotone layout extract layout-png clean
+.PHONY: setup test signoff check $(SIGNOFF_CONFIGS:%=signoff-%) sim lock docs datasheet schematic-figures extraction-steps crossings absmax twotone layout extract layout-png clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
@@ -15,12 +15,18 @@ setup:
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# both configurations, each to its verdict; the open items are printed after them
+# every configuration, side by side, each printed whole with its verdict when it ends; the
+# open items are printed after them
 signoff: layout
 	@status=0; \
-	signoff run $(CONFIG) || status=$$?; \
-	signoff run $(CORE_CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory -O -k -j $(words $(SIGNOFF_CONFIGS)) \
+	  $(SIGNOFF_CONFIGS:%=signoff-%) || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# the whole driver runs most of the simulations, so it gets most of the cores
+$(SIGNOFF_CONFIGS:%=signoff-%): signoff-%:
+	@echo "== signoff/$*.toml"
+	signoff run -j $(if $(filter pinstack,$*),5,1) signoff/$*.toml
 
 check: test signoff
 
@@ -38,6 +44,18 @@ docs:
 schematic-figures:
 	signoff sim -j $(JOBS) --out build/schematic --schematic --samples 0 $(CONFIG) \
 	  ac sp p1db stress noise
+
+# the ac bench with each block's extraction added in turn (core, then pre-driver, then divider,
+# which is the sign-off run), for the error budget; outside CI
+STEPS := core core_predriver
+extraction-steps: layout
+	@mkdir -p build/steps
+	@for step in $(STEPS); do \
+	  echo "extracted $$step"; \
+	  signoff sim -j $(JOBS) --out build/steps/$$step --samples 0 benches/steps/$$step.toml ac \
+	    > build/steps/$$step.log 2>&1; \
+	  echo "exit $$?" >> build/steps/$$step.log; \
+	done
 
 # the crossings of the specification's ranges, outside CI; every run is kept, misses too
 CROSSINGS := ss_cold_hv ff_hot_lv ss_low_rc ff_high_rc sf_hot_lv fs_cold_hv
