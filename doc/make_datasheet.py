@@ -131,8 +131,9 @@ def read_config(name, root=ROOT):
         raise DatasheetError(f"{name}: {problem}") from None
     merged = {"kind": data.get("kind"), "library": data.get("library", {}), "spec": [], "corner": [],
               "cell": [], "bench": []}
-    if "include" in data:
-        included = read_config(data["include"], root)
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        included = read_config(name, root)
         merged["kind"] = merged["kind"] or included["kind"]
         merged["library"] = {**included["library"], **merged["library"]}
         for key in ("spec", "corner", "cell", "bench"):

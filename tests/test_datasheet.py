@@ -162,6 +162,23 @@ def test_trim_records_need_every_corner(tmp_path):
 
 # Run files
 
+def test_read_config_follows_a_list_of_includes(tmp_path):
+    (tmp_path / "limits.toml").write_text('kind = "models"\n[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\n')
+    (tmp_path / "cell.toml").write_text('[[cell]]\nname = "core"\n')
+    (tmp_path / "top.toml").write_text('include = ["limits.toml", "cell.toml"]\n'
+                                       '[[spec]]\nname = "flatness"\nfigure = "ac.flatness_db"\n')
+    merged = sheet.read_config("top.toml", tmp_path)
+    assert merged["kind"] == "models"
+    assert [row["name"] for row in merged["spec"]] == ["gain", "flatness"]
+    assert [cell["name"] for cell in merged["cell"]] == ["core"]
+
+
+def test_read_config_missing_include_fails(tmp_path):
+    (tmp_path / "top.toml").write_text('include = ["limits.toml"]\n')
+    with pytest.raises(DatasheetError):
+        sheet.read_config("top.toml", tmp_path)
+
+
 def test_read_report_takes_the_file_time(tmp_path):
     (tmp_path / "report.json").write_text((CASES / "datasheet_report.json").read_text())
     os.utime(tmp_path / "report.json", (1797805290, 1797805290))
