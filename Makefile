@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pinstack.toml
-SIGNOFF_CONFIGS := pinstack core divider
+SIGNOFF_CONFIGS := pinstack core predriver divider
 BENCH ?= ac
 CORNER ?= tt
 JOBS ?= 2
@@ -103,7 +103,7 @@ datasheet:
 
 # the drawn blocks: GDS, the merged extraction for the benches, and the pictures in doc/
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BLOCKS := core divider
+BLOCKS := core predriver divider
 
 layout: $(foreach block,$(BLOCKS),build/layout/$(block).gds build/layout/$(block).extracted.spice)
 

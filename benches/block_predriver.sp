@@ -2,12 +2,5 @@
 .include fixture.spice
 .include load.spice
 .include trim.spice
-
-.control
-ac dec 40 10k 20g
-let gain = (v(xdut.drivep) - v(xdut.driven))/(v(inp) - v(inn))
-set wr_singlescale
-set wr_vecnames
-wrdata predriver.txt gain
-.endc
+.include predriver_gain.spice
 .end

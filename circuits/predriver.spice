@@ -9,24 +9,22 @@
 * DC flows here, whereas a tie to vcm would pull the divider tap down through the sources.
 Xrtp inp ct vss sky130_fd_pr__res_high_po w=5.73 l=2.25 m=4     $ 50 ohm, inp side
 Xrtn inn ct vss sky130_fd_pr__res_high_po w=5.73 l=2.25 m=4     $ 50 ohm, inn side
-Xcct ct vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70                $ centre AC ground, 10 pF
+Xcct ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5            $ centre AC ground, 9.1 pF
 Xrct ct vss vss sky130_fd_pr__res_high_po w=0.35 l=100          $ centre DC tie, 100 kohm
 
 * input coupling and gate bias
-* The bottom plates face the gates. Their substrate parasitic is not in the model and adds
-* to the gate load, which sets the 3 GHz input match.
-Xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=70 l=70                $ input coupling, 10 pF
-Xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=70 l=70                $ input coupling, 10 pF
+* The bottom plates face the gates. Their substrate parasitic, about 130 fF a side on the
+* drawn block, adds to the gate load, which sets the 3 GHz input match.
+Xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5            $ input coupling, 9.1 pF
+Xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5            $ input coupling, 9.1 pF
 Xrgp gp vcm vss sky130_fd_pr__res_high_po w=0.35 l=20           $ gate bias, 20 kohm
 Xrgn gn vcm vss sky130_fd_pr__res_high_po w=0.35 l=20           $ gate bias, 20 kohm
-Cwgp gp vss 20f                                                 $ gate wire
-Cwgn gn vss 20f                                                 $ gate wire
 
 * input pair
 * 1000 um at 11.25 mA a side holds the noise figure under 8 dB at the hot, low-resistor
-* crossings. Its gate capacitance, not Miller, limits the input match, which stays below
-* -9.7 dB differential up to 1.2 GHz. A wider pair would lower the noise a little more and
-* lose match.
+* crossings. Its gate capacitance limits the input match, which stays below -8.8 dB
+* differential up to 1.2 GHz on the drawn block. A wider pair would lower the noise a little
+* more and lose match.
 Xmp outn gp tail vss sky130_fd_pr__nfet_g5v0d10v5 w={wp} l={lp} nf={nfp}    $ pair, inp side
 + ad='int((nfp+1)/2)*wp/nfp*0.29' as='int((nfp+2)/2)*wp/nfp*0.29'
 + pd='2*int((nfp+1)/2)*(wp/nfp+0.29)' ps='2*int((nfp+2)/2)*(wp/nfp+0.29)'
@@ -37,12 +35,9 @@ Xmn outp gn tail vss sky130_fd_pr__nfet_g5v0d10v5 w={wp} l={lp} nf={nfp}    $ pa
 * loads
 Xrdp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=15.66 m=8  $ 120 ohm load
 Xrdn vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=15.66 m=8  $ 120 ohm load
-Cwop outp vss 40f                                               $ output wire to core
-Cwon outn vss 40f                                               $ output wire to core
 
 * tail
 Xmt tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wt} l={lt} nf={nft}    $ 22.5 mA, 225 x vbn diode
 + ad='int((nft+1)/2)*wt/nft*0.29' as='int((nft+2)/2)*wt/nft*0.29'
 + pd='2*int((nft+1)/2)*(wt/nft+0.29)' ps='2*int((nft+2)/2)*(wt/nft+0.29)'
-Cwt tail vss 20f                                                $ tail wire
 .ends predriver

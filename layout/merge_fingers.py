@@ -65,6 +65,21 @@ def parse_device(line):
             "model": nets[-1], "params": params}
 
 
+# Magic names poly resistors by the kit's per-width wrappers (res_high_po_5p73 and so on),
+# whose m ngspice drops unless some generic poly resistor in the same deck carries an m
+# too. They are written as the generic model with the wrapper's width, which is what the
+# wrapper instantiates and what the schematic writes.
+WIDTH_NAMED = re.compile(r"(sky130_fd_pr__res_(?:x?high)_po)_(\d+)p(\d+)")
+
+
+def generic_resistor(device):
+    match = WIDTH_NAMED.fullmatch(device["model"])
+    if match:
+        device["model"] = match.group(1)
+        device["params"]["w"] = float(f"{match.group(2)}.{match.group(3)}")
+    return device
+
+
 def merge(extracted, schematic, cell):
     ports = subckt_ports(schematic, cell)
     body = None
@@ -82,7 +97,7 @@ def merge(extracted, schematic, cell):
         elif body is None:
             raise NetlistError(f"statement outside the subcircuit: {line}")
         elif head.startswith("x"):
-            devices.append(parse_device(line))
+            devices.append(generic_resistor(parse_device(line)))
         elif head.startswith("c"):
             if len(words) != 4:
                 raise NetlistError(f"unexpected capacitor line: {line}")

@@ -67,6 +67,18 @@ def test_capacitor_units_keep_plate_order_and_count():
     assert ["C0", "a", "vss", "2.5e-15"] in lines
 
 
+def test_width_named_resistors_become_the_generic_model():
+    body = "\n".join([
+        "X0 vss a vss sky130_fd_pr__res_high_po_5p73 l=15.66",
+        "X1 vss a vss sky130_fd_pr__res_high_po_5p73 l=15.66",
+        "X2 a b vss sky130_fd_pr__res_high_po_0p35 l=110",
+    ])
+    lines = device_lines(merge_fingers.merge(extracted(body), SCHEMATIC, "cell"))
+    found = {(w[4], params(w)["w"], params(w)["l"]): params(w).get("m", 1.0) for w in lines}
+    assert found == {("sky130_fd_pr__res_high_po", 5.73, 15.66): 2.0,
+                     ("sky130_fd_pr__res_high_po", 0.35, 110.0): 1.0}
+
+
 def test_ports_follow_the_schematic():
     text = merge_fingers.merge(extracted("", ports="vss b a"), SCHEMATIC, "cell")
     assert ".subckt cell a b vss" in text
