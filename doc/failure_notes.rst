@@ -278,3 +278,60 @@ sits in a device that none of the trials touched, and halving the replica's
 mismatch bought about 1 %. None was kept. The trim exists to take up this
 spread, and the untrimmed figure stays reported.
 
+
+Pre-driver centre cap open
+--------------------------
+
+The centre AC-ground cap of the pre-driver was first drawn as one row of five
+30 um units, and LVS found five open capacitors. In a single row the MIM
+generator takes neither plate out to the cell's edge, and the plate stubs had
+been drawn only up to that edge. They now reach into each unit.
+
+Pre-driver substrate left untied
+--------------------------------
+
+LVS reported the pre-driver's substrate as an untied net, because no guard ring
+touched the vss metal. The tail's bottom guard ring is now joined to the vss bus
+by metal1 tabs.
+
+False tail capacitance from a dummy finger
+------------------------------------------
+
+The first pair row had its dummy fingers inside the pair's diffusion with their
+gates on vss. LVS drops only dummies whose drain, gate and source are on one
+net, so it refused them. With the dummy gates moved to the tail net LVS passed,
+but Magic then put the tail's whole junction area (625 um2) on that one dummy,
+which the merged extraction turned into about 1 pF of false capacitance on the
+tail. The dummies are now separate two-finger devices with every terminal on
+vss, outside the pair's diffusion.
+
+Vias missing from the written GDS
+---------------------------------
+
+Via1 areas inset on both sides came out 0.16 um wide. Magic's own extraction
+joined the metals through them, but no via cut reached the GDS, so signoff's
+LVS found the pre-driver's dummy strips open. Every via area is now at least the
+0.26 um of one cut.
+
+Spacing at the pre-driver's guard rings and MIMs
+------------------------------------------------
+
+The dummy cells first abutted the pair's guard ring, which broke the diffusion,
+contact and thick-oxide implant spacings, and the vss bus ran 1.0 um from the
+centre cap's bottom plate (capm.11, capm.2b_a). The rings are now 1 um apart and
+the bus keeps 1.6 um from the plate.
+
+Resistor multipliers dropped in the merged extraction
+-----------------------------------------------------
+
+With the pre-driver and divider both extracted, the whole driver's gain at tt
+fell to -19 dB and the pre-driver outputs sat at 76 mV. Magic names poly
+resistors by the kit's per-width wrappers (res_high_po_5p73 and so on), and the
+merged netlist wrote their parallel units with m. ngspice ignored that m, so
+each 120 ohm load was one 960 ohm unit and the 2.5 ohm damping resistor one
+130 ohm unit. A lone deck showed it: a res_high_po_5p73 with m=8 gave one unit's
+resistance, the generic res_high_po with w=5.73 and m=8 gave the eighth, and the
+wrapper's m was honoured as soon as any generic poly resistor in the deck carried
+an m. That is why each block passed on its own, next to the other blocks'
+schematics. layout/merge_fingers.py now writes these resistors as the generic
+model with the wrapper's width, as the schematic does.
