@@ -123,8 +123,12 @@ build/layout/%.extracted.spice: build/layout/%.gds layout/extract.tcl layout/mer
 	@test -s build/layout/$*/ext/$*.spice || { tail -20 build/layout/$*.extract.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/layout/$*/ext/$*.spice circuits/$*.spice $* $@
 
-layout-png: build/layout/core.gds
-	klayout -zz -r layout/render.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+layout-png: $(BLOCKS:%=build/layout/%.gds)
+	for block in $(BLOCKS); do \
+	  width=800; [ $$block = core ] && width=1600; \
+	  klayout -zz -r layout/render.py -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png \
+	    -rd width=$$width || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

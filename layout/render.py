@@ -1,5 +1,5 @@
-# Picture of the drawn core for doc/core_layout.png, written by make layout-png:
-# klayout -zz -r layout/render.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+# Picture of a drawn block for doc/, written by make layout-png:
+# klayout -zz -r layout/render.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png [-rd width=1600]
 
 import pya
 
@@ -45,5 +45,5 @@ while not layers.at_end():
 
 box = view.active_cellview().cell.dbbox().enlarged(10, 10)
 view.zoom_box(box)
-width = 1600
+width = int(globals().get("width", 1600))
 view.save_image(png, width, int(width * box.height() / box.width()))
