@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
 
-from make_docs import limit_text  # noqa: E402
+from make_docs import limit_text, margin as docs_margin  # noqa: E402
 import iq as iq_bench  # noqa: E402
 from pinstack import measure  # noqa: E402
 from pinstack.measure import MeasureError  # noqa: E402
@@ -233,14 +233,10 @@ def spread(entries, typical=TYPICAL):
 
 
 def margin(row, value):
-    bounds = []
-    if "min" in row:
-        bounds.append(value - row["min"])
-    if "max" in row:
-        bounds.append(row["max"] - value)
-    if not bounds:
-        raise DatasheetError(f"row {row['name']} has no limit")
-    return min(bounds)
+    try:
+        return docs_margin(row, value)
+    except ValueError as problem:
+        raise DatasheetError(str(problem)) from None
 
 
 def worst(row, entries):

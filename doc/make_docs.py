@@ -12,8 +12,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "pinstack"
-CORE_RUN = ROOT / "build" / "signoff" / "core"
 SCHEMATIC_RUN = ROOT / "build" / "schematic"
+STEPS_RUN = ROOT / "build" / "steps"
+BLOCK_RUNS = [("core", "the drawn core alone"), ("predriver", "the drawn pre-driver alone"),
+              ("divider", "the drawn divider alone")]
 CROSSINGS = ROOT / "build" / "crossings"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 TARGET_MA = 40.0
@@ -91,10 +93,21 @@ def exit_status(path, target, stop):
     return int(match[1])
 
 
-def worst(row, numbers):
+def margin(row, value):
+    """Distance of a value inside its row's nearer bound, negative past it."""
+    bounds = []
     if "min" in row:
-        return min(numbers)
-    return max(numbers)
+        bounds.append(value - row["min"])
+    if "max" in row:
+        bounds.append(row["max"] - value)
+    if not bounds:
+        raise ValueError(f"row {row['name']} has no limit")
+    return min(bounds)
+
+
+def worst(row, numbers):
+    """The number nearest its row's limit, or furthest past it; a row may have both bounds."""
+    return min(numbers, key=lambda number: margin(row, number))
 
 
 def holds(row, number):
@@ -202,6 +215,13 @@ pre-driver's gain and heat its terminations, so the pair's and the stack's noise
 """
 
 
+def corner_figure(table, row, corner, run):
+    found = [value for where, value, _ in table.get(row, []) if corner_of(where) == corner and "sample" not in where]
+    if not found:
+        fail(f"no {row} figure at {corner} in {run}")
+    return found[0]
+
+
 def comparison_section(table):
     schematic = values(SCHEMATIC_RUN, "make schematic-figures")
     names = [("Gain at 1 GHz (dB)", "gain"), ("Upper band edge (GHz)", "f_high"), ("Lower band edge (MHz)", "f_low"),
@@ -211,23 +231,49 @@ def comparison_section(table):
     for label, row in names:
         lines.append(f"   * - {label}")
         for corner in CORNERS:
-            drawn = [(value, netlist) for where, value, netlist in table.get(row, []) if corner_of(where) == corner
-                     and "sample" not in where]
-            plain = [value for where, value, _ in schematic.get(row, []) if corner_of(where) == corner
-                     and "sample" not in where]
-            if not drawn or not plain:
-                fail(f"no {row} figure at {corner} in one of the two runs")
-            lines.append(f"     - {plain[0]:.4g} / {drawn[0][0]:.4g}")
-    return f"""Schematic and extracted core
-----------------------------
+            plain = corner_figure(schematic, row, corner, "make schematic-figures")
+            drawn = corner_figure(table, row, corner, "the sign-off run")
+            lines.append(f"     - {plain:.4g} / {drawn:.4g}")
 
-Each cell gives the figure with the core as its schematic (left) and as its
+    steps = [("schematics", schematic), ("core", values(STEPS_RUN / "core", "make extraction-steps")),
+             ("core and pre-driver", values(STEPS_RUN / "core_predriver", "make extraction-steps")),
+             ("all three blocks", table)]
+    step_lines = [".. list-table::", "   :header-rows: 1", "", "   * - Extracted", *(f"     - {corner}" for corner in CORNERS)]
+    for label, run in steps:
+        step_lines.append(f"   * - {label}")
+        step_lines += [f"     - {corner_figure(run, 'f_high', corner, label):.3f}" for corner in CORNERS]
+    losses = {}
+    for (_, before), (label, after) in zip(steps, steps[1:]):
+        losses[label] = [corner_figure(before, "f_high", corner, label) - corner_figure(after, "f_high", corner, label)
+                         for corner in CORNERS]
+    total = [corner_figure(schematic, "f_high", corner, "schematics") - corner_figure(table, "f_high", corner, "sign-off")
+             for corner in CORNERS]
+    shares = ", ".join(f"{100 * sum(losses[label]) / sum(total):.0f} % to the {'divider' if label == 'all three blocks' else label.split(' and ')[-1]}"
+                       for label in losses)
+    return f"""Schematic and extracted blocks
+------------------------------
+
+Each cell gives the figure with every block as its schematic (left) and as its
 extracted layout (right), at the corner without mismatch. The schematic figures
 come from `make schematic-figures`, which runs the same benches with signoff's
---schematic switch. The extracted core carries 15 pF of wiring capacitance and
-its MIM bottom plates, which lower the upper band edge by about 40 %.
+--schematic switch.
 
 {chr(10).join(lines)}
+
+Where the upper band edge goes
+------------------------------
+
+The table gives the upper band edge in GHz with each block's extraction added
+in turn, from `make extraction-steps` (the ac bench with only the core, then the
+core and the pre-driver, extracted) and the two runs above. Of the whole loss,
+summed over the four corners, {shares}. The core's loss comes from its
+15.4 pF of wiring and its MIM bottom plates, most of it on the stack's inner
+nodes and the M1 gates. The pre-driver's comes from the wiring inside its pair
+(about 130 fF from each drain to the tail) and from the coupling caps' bottom
+plates on its gates. The divider only decouples the supply and the taps, so its
+extraction moves the band edge little.
+
+{chr(10).join(step_lines)}
 """
 
 
@@ -269,8 +315,8 @@ def error_budget(table, run_name):
    run. Edit the generator, not this file.
 
 The figures below come from {run_name}. Every bench runs on transistors, with
-the core as its extracted layout and the pre-driver and divider as schematics
-with estimated wire loads. The
+the core, the pre-driver and the divider as their extracted layouts, joined by
+the ideal top level. The
 corners are tt (3.3 V, 27 C), ss_hot (3.135 V, 85 C), ss_cold (3.135 V, -40 C)
 and ff_cold (3.465 V, -40 C), with the resistor and capacitor corners that the
 kit pairs with them. Mismatch is 20 fixed-seed samples at each corner.
@@ -319,13 +365,16 @@ def main():
 
     readme = ROOT / "README.md"
     text = readme.read_text()
-    core_table = values(CORE_RUN)
-    core_result, _ = verdict(CORE_RUN)
-    core_rows = rows(("signoff/core.limits.toml", "signoff/core.toml"))
     block = (f"<!-- results begin -->\nFrom {run_name}. Rows with mismatch samples or package combinations "
-             f"show the worst at each corner.\n\n{results_table(table)}\n\n"
-             f"The drawn core alone, from the same run of `make check` on signoff/core.toml (verdict "
-             f"{core_result}, with DRC and LVS):\n\n{results_table(core_table, core_rows)}\n<!-- results end -->")
+             f"show the worst at each corner.\n\n{results_table(table)}\n")
+    for name, words in BLOCK_RUNS:
+        run = ROOT / "build" / "signoff" / name
+        block_result, _ = verdict(run)
+        names = [f"signoff/{name}.limits.toml", f"signoff/{name}.toml"]
+        block_rows = rows([entry for entry in names if (ROOT / entry).exists()])
+        block += (f"\n{words[0].upper() + words[1:]}, from the same run of `make signoff` on signoff/{name}.toml "
+                  f"(verdict {block_result}, with DRC and LVS):\n\n{results_table(values(run), block_rows)}\n")
+    block += "<!-- results end -->"
     text, count = re.subn(r"(?s)<!-- results begin -->.*<!-- results end -->", lambda _: block, text)
     if count != 1:
         fail("README.md has no results markers")
