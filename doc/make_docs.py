@@ -266,12 +266,13 @@ Where the upper band edge goes
 The table gives the upper band edge in GHz with each block's extraction added
 in turn, from `make extraction-steps` (the ac bench with only the core, then the
 core and the pre-driver, extracted) and the two runs above. Of the whole loss,
-summed over the four corners, {shares}. The core's loss comes from its
-15.4 pF of wiring and its MIM bottom plates, most of it on the stack's inner
-nodes and the M1 gates. The pre-driver's comes from the wiring inside its pair
-(about 130 fF from each drain to the tail) and from the coupling caps' bottom
-plates on its gates. The divider only decouples the supply and the taps, so its
-extraction moves the band edge little.
+summed over the four corners, {shares}. The core brings 15.4 pF of wiring
+capacitance and its MIM bottom plates. The pre-driver's largest extracted
+capacitances are those inside its pair (about 130 fF from each drain to the
+tail and 46 fF from gate to drain) and the coupling caps' bottom plates on its
+gates (about 130 fF a side). The divider only decouples the supply and the
+taps, so its extraction moves the band edge little. Which of the core's
+parasitics costs what was not split further.
 
 {chr(10).join(step_lines)}
 """
