@@ -232,3 +232,93 @@ datasheet were read against the plan's budgets. Nothing here eases a limit.
        The 1 GHz benches start from the operating point, which the
        p1db_start row checks.
      - iq rows; p1db_start row; block_divider in doc/crossings.rst
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The landed design was then read as netlists, layout scripts, extraction and
+waveforms, CI was rerun on a clean clone, and held-out runs were made on the
+extracted core. Every binding row held. D1 to D4 and D8 were fixed while the
+pre-driver and divider were drawn. D5 to D7 belong to the enable mode and D9 to
+the assembled IP, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A pending row blamed signoff's LVS for holding resistor lengths to the
+       schematic's within 1 %, which it does for every size, so nothing was
+       open.
+     - moderate
+     - The row was removed.
+     - signoff/pending
+   * - D2
+     - layout/core.tcl was 1,274 lines, 600 of them one procedure drawing the
+       bias cell, so a change to the bias cell meant reading the stack's
+       script.
+     - moderate
+     - The bias cell moved to layout/core_bias.tcl and the shared helpers to
+       layout/common.tcl. The split core's extraction equals the earlier one
+       element for element, and a run of every bench at tt on it (signoff sim,
+       2026-12-21 02:28 UTC) gave every figure of the last sign-off's tt
+       column.
+     - core configuration (LVS); the rows at tt
+   * - D3
+     - The extracted core lost 40 % of the upper band edge against its
+       schematic, and no record said which parasitic costs what.
+     - minor
+     - `make extraction-steps` runs the ac bench with each block's extraction
+       added in turn. At tt the band edge falls from 5.61 GHz (schematics) to
+       3.36 GHz with the core extracted, 3.00 GHz with the pre-driver too, and
+       stays at 3.00 GHz with the divider.
+     - error budget, Where the upper band edge goes
+   * - D4
+     - The stress margin at compression was 51 mV and the absolute maximum input
+       at 50 MHz 1.7 dB past compression.
+     - moderate (every row met)
+     - An overdrive-safe input is later work; nothing was eased. With the three
+       blocks extracted the worst stress is 1.730 V (ss_cold, 3.465 V).
+     - stress rows; `make absmax` and the datasheet
+   * - D5
+     - Pulling vb1 to VSS in standby fights the replica loop, which then sinks
+       3 to 10 mA, and pulling nrep to VSS puts vg2 across the replica's M2
+       slice.
+     - serious
+     - Standby opens the follower's drain, pulls vb1 low and switches the
+       mirrors at their output gates.
+     - the enable mode's standby and transition rows, not built yet
+   * - D6
+     - The pre-driver tail's step reaches the M1 gates through Cc on both
+       enable edges (VGS1 about 1.7 V falling, VDG1 about 2.6 V rising).
+     - serious
+     - Stack first on rising, tail first on falling, with g1 held or the step
+       ramped.
+     - the enable mode's standby and transition rows, not built yet
+   * - D7
+     - M3's gate charge pulls g3 and n2 down about 0.6 V for about 50 ns when
+       the stack turns on.
+     - serious
+     - The RF path is enabled at least 3 R3 (C3 + Cgd3) after the stack.
+     - the enable mode's standby and transition rows, not built yet
+   * - D8
+     - A circuit fault that patches only a drawn block's schematic never
+       reaches the extracted netlist, so the faults check fails.
+     - serious (CI)
+     - The tail fault now draws and writes the tail as one row of 45 fingers in
+       both the script and the schematic, and its entry rebuilds the layout.
+       In the sign-off run it fails the gain row at three corners (9.44 to
+       12.99 dB).
+     - faults check of signoff/pinstack.toml and signoff/predriver.toml
+   * - D9
+     - The assembled IP's wiring would be judged by one row that cannot fail,
+       and the core's inputs face its output edge.
+     - moderate to serious
+     - signoff/ip.toml with the tightest rows on the whole IP extracted flat,
+       and the pre-driver at the core's input edge.
+     - signoff/ip.toml, not built yet
