@@ -21,15 +21,14 @@ INN --[                    ]--+   (diff pair)  --Cc--+-- stack B  |
 
 ## Results
 
-The table is written by `doc/make_docs.py` (`make docs`) from the values of the
-last whole sign-off run of `signoff/pinstack.toml`. Every figure except the
-model rows comes from transistor-level simulation with the core as its extracted
-layout (capacitance only, parallel fingers merged) and the pre-driver and
-divider as schematics with estimated wire loads. signoff's report calls these
-schematic figures, because two of the three blocks have no layout. The model
-rows (model_*, oip3) come from the behavioural model, fitted in the same run
-from block simulations on the same netlists, and compared there with the whole
-driver.
+The tables are written by `doc/make_docs.py` (`make docs`) from the values of
+the last whole sign-off run. Every figure except the model rows comes from
+transistor-level simulation with the core, the pre-driver and the divider each
+as its extracted layout (capacitance only, parallel fingers merged), joined by
+the ideal top level. The model rows (model_*, oip3) come from the behavioural
+model, fitted in the same run from block simulations on the same netlists, and
+compared there with the whole driver. Each drawn block's own configuration
+adds DRC, LVS and one or more rows on that block alone.
 
 <!-- results begin -->
 From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-21 00:23 UTC (verdict PASS). Rows with mismatch samples or package combinations show the worst at each corner.
@@ -119,8 +118,8 @@ Rb, Rf, Cfb and the stack's transconductance. A memoryless cubic in the
 pre-driver and a square and cubic law in the stack give IM3 for any two tones,
 and the same network refers each block's noise to the input. The command bench
 `model` (`benches/model.py`) fits these parameters at every corner from
-simulations of the pre-driver and the core on their own, with the core as its
-extracted layout, and then compares the model with the whole driver on gain at
+simulations of the pre-driver and the core on their own, each as its extracted
+layout, and then compares the model with the whole driver on gain at
 1 GHz, both band edges, noise figure and the current at every trim code.
 `doc/model.rst` gives the equations and the fits.
 
@@ -137,10 +136,13 @@ make setup signoff
 make check
 ```
 
-`make check` runs the pytest suite, draws the core from `layout/core.tcl`
-(`make layout`), and then runs `signoff run` on `signoff/pinstack.toml` (the
-whole driver) and on `signoff/core.toml` (the drawn core alone, with DRC and
-LVS). It prints the open items of `signoff/pending` after both verdicts. CI runs
+`make check` runs the pytest suite, draws every block from its script in
+`layout/` (`make layout`), and then runs `signoff run` on four configurations
+side by side: `signoff/pinstack.toml` (the whole driver on the three extracted
+blocks), and `signoff/core.toml`, `signoff/predriver.toml` and
+`signoff/divider.toml` (each drawn block alone, with DRC and LVS). Each
+configuration's output is printed whole when it ends, and the open items of
+`signoff/pending` follow the four verdicts. CI runs
 `.ci/run`, which installs what the project uses and then runs `make check`. On
 8 cores the whole of `make check` took 470 s in the CI run on a clean clone that finished at 2026-12-21 01:05 UTC,
 against a budget of 30 minutes.
@@ -149,6 +151,7 @@ designing. Longer records run outside CI, each after a whole sign-off run:
 
 | Target | Record |
 |---|---|
+| `make extraction-steps` | the ac bench with each block's extraction added in turn, for the error budget |
 | `make crossings` | block benches and main benches at the crossings of the specification's ranges, written to `doc/crossings.rst` |
 | `make absmax` | the stress sweep carried past compression at 3.465 V, for the absolute maximum input level |
 | `make twotone` | two-tone IM3 of the whole driver on transistors beside the model's, written to `doc/twotone.rst` |
@@ -172,16 +175,21 @@ failed is on the pending list in `signoff/pending`, which CI prints.
 | `doc/design_review.rst` | faults found in the plan and in the review of the whole driver, their fixes and the runs that cover them |
 | `doc/error_budget.rst` | spread of gain, band edges and quiescent current over corners, crossings and mismatch, schematic against extracted core, and what the trim recovers |
 | `doc/crossings.rst` | every bench at the crossings of the specification's ranges, with every miss |
-| `doc/layout.rst` | the drawn core: floorplan, matching, extraction and the deep n-well junction |
+| `doc/layout.rst` | the drawn blocks: floorplans, matching, extraction and the deep n-well junction |
 | `doc/failure_notes.rst` | each design failure met so far, with its cause and fix |
 
-## Drawn core
+## Drawn blocks
 
 ![The drawn core](doc/core_layout.png)
 
-The core is drawn in Magic from the kit's device generators by `layout/core.tcl`
-(`make layout`; `make layout-png` draws the picture). `doc/layout.rst`
-describes it.
+| Pre-driver | Divider |
+|---|---|
+| ![The drawn pre-driver](doc/predriver_layout.png) | ![The drawn divider](doc/divider_layout.png) |
+
+Each block is drawn in Magic from the kit's device generators by its own script
+(`layout/core.tcl` with `layout/core_bias.tcl`, `layout/predriver.tcl`,
+`layout/divider.tcl`, sharing `layout/common.tcl`). `make layout` builds them
+and `make layout-png` draws the pictures. `doc/layout.rst` describes them.
 
 What is not built or not met yet is listed, with its reason, in
 `signoff/pending`.
