@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from make_docs import block_views
+
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "absmax"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -44,9 +46,14 @@ def run_folder(corner):
     cells = folder / "cells.spice"
     if not cells.exists():
         fail(f"{relative(cells)} is missing")
-    # the datasheet's level holds only for the drawn core
-    if "* core, extracted" not in cells.read_text(errors="replace"):
-        fail(f"the {corner} run did not simulate the extracted core ({relative(cells)})")
+    # the datasheet's level holds only for the drawn blocks
+    try:
+        views = block_views(cells)
+    except ValueError as problem:
+        fail(str(problem))
+    plain = [name for name, view in views.items() if view != "extracted"]
+    if plain:
+        fail(f"the {corner} run simulated {', '.join(plain)} as schematics ({relative(cells)})")
     return folder
 
 

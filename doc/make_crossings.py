@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from make_docs import exit_status, holds, limit_text, printed_figures
+from make_docs import block_views, exit_status, holds, limit_text, printed_figures, views_sentence
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "crossings"
@@ -87,10 +87,18 @@ def run_name(names):
     return f"the `make crossings` run of {version} on benches/crossings.toml, finished {when:%Y-%m-%d %H:%M} UTC"
 
 
-def core_view():
-    config = tomllib.loads((ROOT / "signoff" / "pinstack.toml").read_text())
-    drawn = [cell for cell in config.get("cell", []) if cell.get("name") == "core" and cell.get("layout")]
-    return "its extracted layout" if drawn else "its schematic"
+def views(names):
+    """The blocks' views in the ac runs, which must agree over the crossings."""
+    found = set()
+    for name in names:
+        cells = RUNS / name / "spec" / "ac" / name / "cells.spice"
+        try:
+            found.add(tuple(sorted(block_views(cells).items())))
+        except ValueError as problem:
+            fail(str(problem))
+    if len(found) != 1:
+        fail("the crossings ran on different views of the blocks")
+    return views_sentence(dict(found.pop()))
 
 
 def table(header, body):
@@ -189,8 +197,7 @@ other. Each block's shortest bench, the core's own stress bench (the core
 alone, driven through the pre-driver's output resistance) and the whole-driver
 benches ac, sp, p1db, stress, iq, noise and loop were run once at each
 crossing, outside CI, on the configuration in benches/crossings.toml. These figures come from {run_name(names)}.
-The core there is {core_view()}, and the pre-driver and divider are
-schematics. Mismatch was not sampled. {status_text}
+{views(names)} Mismatch was not sampled. {status_text}
 
 Corners
 -------

@@ -38,6 +38,7 @@ CORE_RUN = ROOT / "build" / "signoff" / "core"
 ABSMAX = ROOT / "build" / "absmax" / "absmax.json"
 CONFIG = "signoff/pinstack.toml"
 CORE_CONFIG = "signoff/core.toml"
+BLOCKS = [("C", "predriver", "pre-driver alone"), ("D", "divider", "divider alone")]
 DOC = ROOT / "doc"
 TYPICAL = "tt"
 GAP_KINDS = ("model", "absmax")
@@ -916,6 +917,13 @@ def datasheet(gaps):
                  number(min(match.values())), number(match[TYPICAL]), number(max(match.values())), "dB",
                  "none", "extracted layout, run A (sp bench)", "reported"])
     core_body, _ = figure_rows(core_config, core_table, core_info, "B", gaps, "core alone")
+    blocks = []
+    for label, name, words in BLOCKS:
+        info = read_report(ROOT / "build" / "signoff" / name)
+        block_body, _ = figure_rows(read_config(f"signoff/{name}.toml"), read_values(
+            ROOT / "build" / "signoff" / name / "spec" / "values.csv"), info, label, gaps, words)
+        core_body += block_body
+        blocks.append((label, name, info))
 
     summary, data = None, None
     if ABSMAX.exists():
@@ -932,9 +940,11 @@ def datasheet(gaps):
              plot_stability(RUN, corners, colors), plot_shares(RUN, config, corners),
              plot_trim(records, corners, colors)]
 
-    area = core_info["report"].get("figures", {}).get("core.area_um2")
-    if area is None:
-        raise DatasheetError("the core's report.json has no core.area_um2")
+    areas = {}
+    for name, info in [("core", core_info)] + [(name, info) for _, name, info in blocks]:
+        areas[name] = info["report"].get("figures", {}).get(f"{name}.area_um2")
+        if areas[name] is None:
+            raise DatasheetError(f"the {name} report.json has no {name}.area_um2")
     power = table.get("power")
     if not power:
         raise DatasheetError("row power has no value")
@@ -946,14 +956,18 @@ def datasheet(gaps):
         "1.8 V devices, and a resistive feedback loop around each stack sets gain, bandwidth and stability. A "
         "resistively loaded differential pre-driver with a 100 ohm input termination drives the stacks, a poly "
         "divider sets the stacked gates' DC, and a replica bias loop with a 4-bit trim sets the output-stage "
-        f"current to 40 mA. The IP draws at most {power_typical:.0f} mW at tt, idle or at compression, and the "
-        f"drawn core is {area / 1e6:.3f} mm2.")
+        f"current to 40 mA. The IP draws at most {power_typical:.0f} mW at tt, idle or at compression. The "
+        f"drawn blocks take {areas['core'] / 1e6:.3f} mm2 (core), {areas['predriver'] / 1e6:.3f} mm2 "
+        f"(pre-driver) and {areas['divider'] / 1e6:.3f} mm2 (divider), {sum(areas.values()) / 1e6:.3f} mm2 "
+        "in all before they are assembled.")
     runs = [run_line("A", CONFIG, run_info), run_line("B", CORE_CONFIG, core_info)]
+    runs += [run_line(label, f"signoff/{name}.toml", info) for label, name, info in blocks]
     if data:
         runs.append(f"Absolute maximum input: {relative(ABSMAX)} of the run of {data['run']} "
                     f"(signoff {data['signoff']})")
     times_note = ""
-    if run_info["time_from_file"] or core_info["time_from_file"]:
+    if run_info["time_from_file"] or core_info["time_from_file"] or any(
+            info["time_from_file"] for _, _, info in blocks):
         times_note = "\n" + paragraph("The reports hold no time of their own, so each time above is the "
                                        "modification time of its report.json.") + "\n"
     gaps_text = "The datasheet was generated with ``--allow-missing`` and is not for signature." \
@@ -1021,11 +1035,12 @@ where they say so.
 Notes:
 
 - Every figure comes from transistor-level simulation in ngspice. In the rows
-  marked extracted layout, the core (stacks, gate and feedback passives, bias
-  and trim) is its extracted layout, capacitance only with parallel fingers
-  merged. In the rows of run A the pre-driver and the divider stay
-  schematics with estimated wire loads, so signoff's report calls these
-  figures schematic. Run B simulates the drawn core alone.
+  marked extracted layout, the drawn blocks are their extracted layouts,
+  capacitance only with parallel fingers merged. Run A simulates the whole
+  driver with the core, the pre-driver and the divider all extracted and
+  joined by the ideal top level. Runs B, C and D simulate the drawn core, the
+  pre-driver and the divider on their own, each loaded by the other blocks as
+  schematics.
 - Rows marked model come from the Python model.
 - The noise figures are estimates from .noise, with the source resistors
   referred to 290 K.
@@ -1070,6 +1085,16 @@ The plots show each corner of run A without mismatch.
    :width: 100%
 
    The drawn core.
+
+.. figure:: predriver_layout.png
+   :width: 50%
+
+   The drawn pre-driver.
+
+.. figure:: divider_layout.png
+   :width: 50%
+
+   The drawn divider.
 
 {package_section(config, table)}
 {absmax_section(summary, data, table, core_table, corners, max(supplies))}

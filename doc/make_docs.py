@@ -105,6 +105,38 @@ def margin(row, value):
     return min(bounds)
 
 
+BLOCK_NAMES = {"core": "the core", "predriver": "the pre-driver", "divider": "the divider"}
+
+
+def block_views(cells):
+    """How a run simulated each block, from the cells.spice that signoff wrote for it."""
+    if not cells.exists():
+        raise ValueError(f"{cells} is missing")
+    text = cells.read_text(errors="replace")
+    views = {}
+    for name in BLOCK_NAMES:
+        if not re.search(rf"(?m)^\.subckt {name} ", text):
+            raise ValueError(f"{cells} has no subcircuit {name}")
+        views[name] = "extracted" if re.search(rf"(?m)^\* {name}, extracted by Magic", text) else "schematic"
+    return views
+
+
+def views_sentence(views):
+    """One sentence that says which blocks ran as extracted layouts and which as schematics."""
+    drawn = [BLOCK_NAMES[name] for name, view in views.items() if view == "extracted"]
+    plain = [BLOCK_NAMES[name] for name, view in views.items() if view != "extracted"]
+    def join(names):
+        return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    if not plain:
+        return f"{join(drawn)[0].upper()}{join(drawn)[1:]} are their extracted layouts."
+    if not drawn:
+        return f"{join(plain)[0].upper()}{join(plain)[1:]} are schematics."
+    verb = "is" if len(drawn) == 1 else "are"
+    noun = "its extracted layout" if len(drawn) == 1 else "their extracted layouts"
+    plain_verb = "is a schematic" if len(plain) == 1 else "are schematics"
+    return f"{join(drawn)[0].upper()}{join(drawn)[1:]} {verb} {noun}, and {join(plain)} {plain_verb}."
+
+
 def worst(row, numbers):
     """The number nearest its row's limit, or furthest past it; a row may have both bounds."""
     return min(numbers, key=lambda number: margin(row, number))

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 sys.path.insert(0, str(ROOT / "doc"))
 
-from make_docs import exit_status, printed_figures  # noqa: E402
+from make_docs import block_views, exit_status, printed_figures, views_sentence  # noqa: E402
 from pinstack.measure import MeasureError  # noqa: E402
 
 RUNS = ROOT / "build" / "twotone"
@@ -73,6 +73,10 @@ def read_run(runs, corner):
         record["stopped"] = first_error(folder)
         return record
 
+    try:
+        record["views"] = block_views(folder / "cells.spice")
+    except ValueError as problem:
+        fail(str(problem))
     record["finished"] = (folder / "post.log").stat().st_mtime
     for number in range(1, int(figures["levels"]) + 1):
         level = {"number": number}
@@ -207,14 +211,17 @@ def corner_section(record, model):
 
 def render(records, models):
     sections = "\n".join(corner_section(record, models[record["corner"]]) for record in records)
+    seen = {tuple(sorted(record["views"].items())) for record in records if "views" in record}
+    if len(seen) != 1:
+        fail("the two-tone runs simulated different views of the blocks, or none finished")
+    views = views_sentence(dict(seen.pop()))
     return f"""Two-tone intermodulation
 ========================
 
 .. This file is written by doc/make_twotone.py from the runs of `make twotone`.
    Edit the generator, not this file.
 
-The whole driver, with the core as its extracted layout and the pre-driver and
-divider as schematics, is driven by two equal tones at 990 and 1010 MHz. Their
+The whole driver is driven by two equal tones at 990 and 1010 MHz. {views} Their
 common period is 100 ns, so every read covers whole cycles of both tones and of
 the third-order products at 970 and 1030 MHz. One transient steps the tones up
 5 dB every 200 ns and reads the last 100 ns of each level. The strongest level

@@ -32,3 +32,37 @@ def test_worst_without_a_limit_fails():
 
 def test_limit_text_of_a_window():
     assert make_docs.limit_text({"min": 0.595, "max": 0.605}) == "≥ 0.595 and ≤ 0.605"
+
+
+def cells_file(tmp_path, extracted):
+    lines = []
+    for name in ("predriver", "divider", "core"):
+        if name in extracted:
+            lines.append(f"* {name}, extracted by Magic with its parallel fingers merged (layout/merge_fingers.py)")
+        lines += [f".subckt {name} a b", f".ends {name}"]
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_block_views_tell_extracted_from_schematic(tmp_path):
+    views = make_docs.block_views(cells_file(tmp_path, {"core", "divider"}))
+    assert views == {"core": "extracted", "predriver": "schematic", "divider": "extracted"}
+
+
+def test_block_views_missing_file_or_block_fails(tmp_path):
+    with pytest.raises(ValueError):
+        make_docs.block_views(tmp_path / "cells.spice")
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt core a b\n.ends core\n")
+    with pytest.raises(ValueError):
+        make_docs.block_views(path)
+
+
+def test_views_sentence():
+    every = {"core": "extracted", "predriver": "extracted", "divider": "extracted"}
+    assert make_docs.views_sentence(every) == \
+        "The core, the pre-driver and the divider are their extracted layouts."
+    mixed = {"core": "extracted", "predriver": "schematic", "divider": "schematic"}
+    assert make_docs.views_sentence(mixed) == \
+        "The core is its extracted layout, and the pre-driver and the divider are schematics."
