@@ -10,9 +10,8 @@ ranges, where process, temperature, supply and the passives pull against each
 other. Each block's shortest bench, the core's own stress bench (the core
 alone, driven through the pre-driver's output resistance) and the whole-driver
 benches ac, sp, p1db, stress, iq, noise and loop were run once at each
-crossing, outside CI, on the configuration in benches/crossings.toml. These figures come from the `make crossings` run of signoff 1.6c on benches/crossings.toml, finished 2026-12-21 00:28 UTC.
-The core there is its extracted layout, and the pre-driver and divider are
-schematics. Mismatch was not sampled. Every corner's run finished with exit status 0.
+crossing, outside CI, on the configuration in benches/crossings.toml. These figures come from the `make crossings` run of signoff 1.6c on benches/crossings.toml, finished 2026-12-21 03:26 UTC.
+The core, the divider and the pre-driver are their extracted layouts. Mismatch was not sampled. Every corner's run finished with exit status 0.
 
 Corners
 -------
@@ -77,51 +76,51 @@ nf_ff_hot) are left out.
      - fs_cold_hv
    * - gain
      - ≥ 12 dB
-     - 24.06
-     - 18.32
-     - 18.56
-     - 25.15
-     - 19.86
-     - 23.4
+     - 23.68
+     - 17.91
+     - 18.18
+     - 24.79
+     - 19.47
+     - 23.02
    * - f_high
      - ≥ 1.2 GHz
-     - 3.223
-     - 3.224
-     - 3.469
-     - 3.605
-     - 3.119
-     - 3.581
+     - 2.926
+     - 2.948
+     - 3.174
+     - 3.278
+     - 2.829
+     - 3.276
    * - f_low
      - ≤ 50 MHz
-     - 22.92
-     - 28.42
-     - 27.51
-     - 26.06
-     - 24.45
-     - 28.05
+     - 23.4
+     - 28.73
+     - 27.95
+     - 26.42
+     - 24.72
+     - 28.6
    * - op1db
      - ≥ 8 dBm
-     - 14.83
-     - 12.32
-     - 12.96
-     - 13.84
-     - 13.71
-     - 14.58
+     - 14.73
+     - 12.2
+     - 12.9
+     - 13.72
+     - 13.63
+     - 14.49
    * - k
      - ≥ 1
-     - 2.132
-     - 5.976
-     - 4.215
-     - 2.563
-     - 3.779
-     - 2.898
+     - 2.262
+     - 6.259
+     - 4.45
+     - 2.674
+     - 3.972
+     - 3.04
    * - mu
      - ≥ 1
      - 1.031
      - 1.046
      - 1.04
-     - 1.034
-     - 1.034
+     - 1.035
+     - 1.035
      - 1.039
    * - bias_loop
      - ≥ 45 deg
@@ -130,87 +129,87 @@ nf_ff_hot) are left out.
      - 84.52
      - 78.07
      - 82.08
-     - 80.55
+     - 80.54
    * - stress_vds
      - ≤ 1.8 V
-     - 1.749
-     - 1.633
-     - 1.662
-     - 1.592
-     - 1.641
-     - 1.654
+     - 1.73
+     - 1.614
+     - 1.652
+     - 1.58
+     - 1.631
+     - 1.636
    * - stress_vgs
      - ≤ 1.8 V
-     - 1.256
-     - 1.09
-     - 1.216
-     - 1.08
-     - 1.146
-     - 1.209
+     - 1.249
+     - 1.083
+     - 1.21
+     - 1.074
+     - 1.14
+     - 1.202
    * - stress_vdg
      - ≤ 1.8 V
-     - 0.9847
-     - 1.09
-     - 0.8919
-     - 1.046
-     - 1.101
-     - 0.9072
+     - 0.9646
+     - 1.059
+     - 0.8642
+     - 1.016
+     - 1.072
+     - 0.8758
    * - iq_trimmed
      - ≤ 5 %
-     - 0.7611
+     - 0.7601
      - 0.1125
-     - 0.41
-     - 0.988
-     - 0.8082
-     - 0.3609
+     - 0.4106
+     - 0.9856
+     - 0.8108
+     - 0.3582
    * - nf
      - ≤ 8 dB
-     - 4.613
-     - 7.698
-     - 7.9
-     - 4.474
-     - 7.136
-     - 4.944
+     - 4.733
+     - 7.895
+     - 8.099 (miss)
+     - 4.592
+     - 7.314
+     - 5.075
    * - stress_vbs
      - ≤ 1.95 V
-     - 1.528
-     - 1.633
-     - 1.523
-     - 1.592
-     - 1.63
-     - 1.537
+     - 1.513
+     - 1.614
+     - 1.506
+     - 1.575
+     - 1.612
+     - 1.518
    * - p1db_trimmed
      - ≤ 5 %
-     - 0.8452
-     - 0.1602
-     - 0.4542
-     - 1.105
-     - 0.8788
-     - 0.4714
+     - 0.8442
+     - 0.1601
+     - 0.4547
+     - 1.103
+     - 0.8814
+     - 0.4686
    * - p1db_start
      - ≤ 1 %
-     - 0.1508
-     - 0.02525
-     - 0.03975
-     - 0.1253
-     - 0.06765
-     - 0.1172
+     - 0.133
+     - 0.02215
+     - 0.03528
+     - 0.1102
+     - 0.06003
+     - 0.1037
    * - stress_trimmed
      - ≤ 5 %
-     - 0.8452
-     - 0.817
+     - 0.8442
+     - 0.8169
      - 1.206
-     - 1.105
-     - 0.4213
-     - 0.4714
+     - 1.103
+     - 0.4231
+     - 0.4686
    * - k_package
      - ≥ 1
-     - 2.132
-     - 5.976
-     - 4.215
-     - 2.563
-     - 3.779
-     - 2.898
+     - 2.262
+     - 6.259
+     - 4.45
+     - 2.674
+     - 3.972
+     - 3.04
    * - mu_package
      - ≥ 1
      - 1.006
@@ -221,12 +220,12 @@ nf_ff_hot) are left out.
      - 1.008
    * - flatness
      - ≤ 1 dB
-     - 0.2399
-     - 0.2188
-     - 0.1449
-     - 0.1778
-     - 0.2621
-     - 0.15
+     - 0.3218
+     - 0.2908
+     - 0.2082
+     - 0.2404
+     - 0.3499
+     - 0.2084
    * - core_stress_vds
      - ≤ 1.8 V
      - 1.74
@@ -239,7 +238,9 @@ nf_ff_hot) are left out.
 Misses
 ------
 
-No row was missed at any crossing.
+- nf at ss_low_rc: 8.099 against ≤ 8 dB (stretch row, reported).
+
+The noise figure misses are analysed in doc/failure_notes.rst, with a trial of more pre-driver current that was not kept. The ff crossing is kept as the stretch row nf_ff_hot, which ff_cold reproduces with its temperature and supply moved, and the others are listed in signoff/pending.
 
 Block figures
 -------------
@@ -260,12 +261,12 @@ gain, is flat.
      - sf_hot_lv
      - fs_cold_hv
    * - Pre-driver gain into the core's input, 1 GHz (dB)
-     - 7.409
-     - 4.3
-     - 3.702
-     - 6.85
-     - 4.758
-     - 6.552
+     - 7.035
+     - 3.89
+     - 3.316
+     - 6.485
+     - 4.376
+     - 6.167
    * - Stack gain, core input to load, 1 GHz (dB)
      - 16.65
      - 14.02
@@ -277,79 +278,79 @@ gain, is flat.
      - 5.746
      - 5.429
      - 5.192
-     - 6.156
+     - 6.155
      - 5.685
      - 5.587
    * - Swing share of M1 at compression, 1 GHz
-     - 0.2872
-     - 0.3865
-     - 0.3556
-     - 0.2785
-     - 0.3435
-     - 0.2978
+     - 0.2849
+     - 0.3904
+     - 0.3526
+     - 0.2745
+     - 0.3404
+     - 0.2999
    * - Swing share of M2 at compression, 1 GHz
-     - 0.3182
-     - 0.3675
-     - 0.3646
-     - 0.3286
-     - 0.3455
-     - 0.3329
+     - 0.3185
+     - 0.3672
+     - 0.3645
+     - 0.3287
+     - 0.3454
+     - 0.3326
    * - Swing share of M3 at compression, 1 GHz
-     - 0.3946
-     - 0.246
-     - 0.2798
-     - 0.3929
-     - 0.3111
-     - 0.3692
+     - 0.3965
+     - 0.2424
+     - 0.283
+     - 0.3968
+     - 0.3142
+     - 0.3674
    * - vg3 against VDD
-     - 0.9249
      - 0.925
      - 0.925
-     - 0.9249
-     - 0.9251
-     - 0.9249
+     - 0.925
+     - 0.925
+     - 0.925
+     - 0.925
    * - vg2 against VDD
-     - 0.5999
      - 0.6
      - 0.6
-     - 0.5999
      - 0.6
-     - 0.5999
+     - 0.6
+     - 0.6
+     - 0.6
    * - vcm against VDD
-     - 0.5848
-     - 0.585
-     - 0.585
-     - 0.5848
-     - 0.5851
-     - 0.5847
+     - 0.575
+     - 0.575
+     - 0.575
+     - 0.575
+     - 0.575
+     - 0.575
    * - vg3 settling to 1 % after the ramp (ns)
-     - 239.1
-     - 61.8
-     - 61.2
-     - 239
-     - 148.3
+     - 237.4
+     - 61.22
+     - 60.47
+     - 237.3
+     - 144.3
      - 126.3
    * - vg2 settling to 1 % after the ramp (ns)
-     - 1054
-     - 563.7
-     - 554.7
-     - 1075
-     - 831.7
-     - 763.8
+     - 1045
+     - 557.6
+     - 549.8
+     - 1064
+     - 816.5
+     - 760
    * - vcm settling to 1 % after the ramp (ns)
-     - 1073
-     - 576.2
-     - 566.5
-     - 1095
-     - 847.7
-     - 779.2
+     - 1076
+     - 578
+     - 569.4
+     - 1096
+     - 842.8
+     - 784.8
    * - Replica bias loop phase margin (deg)
      - 80
      - 84.62
      - 84.52
      - 78.07
      - 82.08
-     - 80.55
+     - 80.54
    * - Output-stage current at code 8 (mA)
      - 39.7
      - 39
@@ -368,7 +369,7 @@ gain, is flat.
      - 39.7
      - 39.95
      - 39.84
-     - 39.6
+     - 39.61
      - 39.68
      - 39.86
 
@@ -382,6 +383,6 @@ crossing:
 - ss_cold_hv: code 8, 39.696 mA, 0.76 % from 40 mA.
 - ff_hot_lv: code 9, 39.955 mA, 0.11 % from 40 mA.
 - ss_low_rc: code 10, 39.836 mA, 0.41 % from 40 mA.
-- ff_high_rc: code 7, 39.605 mA, 0.99 % from 40 mA.
-- sf_hot_lv: code 9, 39.677 mA, 0.81 % from 40 mA.
-- fs_cold_hv: code 8, 39.856 mA, 0.36 % from 40 mA.
+- ff_high_rc: code 7, 39.606 mA, 0.99 % from 40 mA.
+- sf_hot_lv: code 9, 39.676 mA, 0.81 % from 40 mA.
+- fs_cold_hv: code 8, 39.857 mA, 0.36 % from 40 mA.

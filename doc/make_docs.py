@@ -117,7 +117,7 @@ def block_views(cells):
     for name in BLOCK_NAMES:
         if not re.search(rf"(?m)^\.subckt {name} ", text):
             raise ValueError(f"{cells} has no subcircuit {name}")
-        views[name] = "extracted" if re.search(rf"(?m)^\* {name}, extracted by Magic", text) else "schematic"
+        views[name] = "extracted" if re.search(rf"(?m)^\* {name}, extracted\b", text) else "schematic"
     return views
 
 

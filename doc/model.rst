@@ -7,8 +7,8 @@ g and the drain o of M3. Every figure it gives (gain at any frequency, both band
 edges, OIP3 and IM3 for any two tones, the noise figure and the output-stage
 current at any trim code) comes from the same nodal equations. Its parameters
 are fitted at each corner by the command bench ``model`` (``benches/model.py``)
-from simulations of the blocks on their own, with the core as its extracted
-layout. The same bench then simulates the whole driver and prints how far the
+from simulations of the blocks on their own, each as its extracted layout.
+The same bench then simulates the whole driver and prints how far the
 model is from it.
 
 Equations

@@ -38,7 +38,7 @@ def cells_file(tmp_path, extracted):
     lines = []
     for name in ("predriver", "divider", "core"):
         if name in extracted:
-            lines.append(f"* {name}, extracted by Magic with its parallel fingers merged (layout/merge_fingers.py)")
+            lines.append(f"* {name}, extracted by the project")
         lines += [f".subckt {name} a b", f".ends {name}"]
     path = tmp_path / "cells.spice"
     path.write_text("\n".join(lines) + "\n")

@@ -216,7 +216,7 @@ def write_run(runs, corner, post_lines, exit_status=0):
     (folder / "run.log").write_text("trim_code = 9\nbias_drift_pct = 0.01\n")
     (folder / "post.log").write_text("\n".join(post_lines) + "\n")
     (folder / "cells.spice").write_text("".join(
-        f"* {name}, extracted by Magic\n.subckt {name} a b\n.ends {name}\n" for name in ("predriver", "divider", "core")))
+        f"* {name}, extracted by the project\n.subckt {name} a b\n.ends {name}\n" for name in ("predriver", "divider", "core")))
     (runs / f"{corner}.log").write_text(f"exit {exit_status}\n")
     compression = runs / corner / "spec" / "p1db" / corner
     compression.mkdir(parents=True)
