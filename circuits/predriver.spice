@@ -13,16 +13,17 @@ Xcct ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5            $ centre AC grou
 Xrct ct vss vss sky130_fd_pr__res_high_po w=0.35 l=100          $ centre DC tie, 100 kohm
 
 * input coupling and gate bias
-* The bottom plates face the gates. Their substrate parasitic, about 130 fF a side on the
+* 8 units, because the divider with the pair's Miller input capacitance sets the noise figure.
+* The bottom plates face the gates. Their substrate parasitic, about 170 fF a side on the
 * drawn block, adds to the gate load, which sets the 3 GHz input match.
-Xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5            $ input coupling, 9.1 pF
-Xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5            $ input coupling, 9.1 pF
+Xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8            $ input coupling, 14.6 pF
+Xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8            $ input coupling, 14.6 pF
 Xrgp gp vcm vss sky130_fd_pr__res_high_po w=0.35 l=20           $ gate bias, 20 kohm
 Xrgn gn vcm vss sky130_fd_pr__res_high_po w=0.35 l=20           $ gate bias, 20 kohm
 
 * input pair
 * 1000 um at 11.25 mA a side holds the noise figure under 8 dB at the hot, low-resistor
-* crossings. Its gate capacitance limits the input match, which stays below -8.8 dB
+* crossings. Its gate capacitance limits the input match, which stays below -8.2 dB
 * differential up to 1.2 GHz on the drawn block. A wider pair would lower the noise a little
 * more and lose match.
 Xmp outn gp tail vss sky130_fd_pr__nfet_g5v0d10v5 w={wp} l={lp} nf={nfp}    $ pair, inp side

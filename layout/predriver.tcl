@@ -9,10 +9,10 @@ set port_order {inp inn outp outn vcm vbn vdd vss}
 
 # The block is mirrored about x = 0 with the p side on the left. From the bottom
 # up: termination and centre cap, the vss bus, the tail, the pair, the output
-# lines, the loads and the vdd bus, with a coupling cap column on each side.
+# lines, the loads and the vdd bus, with a coupling cap array on each side.
 # inp, inn and vss are on the bottom edge, outp, outn and vdd on the top edge,
 # and vcm and vbn on the left edge.
-set edge_x 125.0
+set edge_x 158.0
 set top_y 172.0
 
 # sizes as in the schematic, which LVS holds to 1 %
@@ -82,7 +82,7 @@ set load_def [generate sky130_fd_pr__res_high_po_5p73 \
 set term_def [generate sky130_fd_pr__res_high_po_5p73 [list w 5.73 l $term_length nx $term_units]]
 set tie_def [generate sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $tie_length]]
 set bias_def [generate sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $bias_length]]
-set coupling_def [generate sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 5}]
+set coupling_def [generate sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 2 ny 4}]
 set centre_def [generate sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 5 ny 1}]
 load predriver
 
@@ -164,8 +164,8 @@ foreach {net xa xb tabs drops} {
         via_area via3 [expr {$x - 0.5}] $la [expr {$x + 0.5}] $lb
     }
 }
-set column_x 108.5
-set strip_inner [expr {$column_x - 15.41}]
+set inner_x 108.5
+set strip_inner [expr {$inner_x - 15.41}]
 band m4 -$strip_inner 70.5 $gp_line
 band m4 -15.5 $strip_inner $gn_line
 
@@ -286,12 +286,24 @@ band_via via3 -$edge_x $edge_x $vdd_bus 0.3
 
 
 # input coupling
-# The bottom plates (gp, gn) run the inner edge of each column on metal4, where
-# the gate lines tap them.
-set column_y 82.0
-place_cell $coupling_def xccp -$column_x $column_y
-place_cell $coupling_def xccn $column_x $column_y h
-set column_bottom [expr {$column_y - 2.5 * $mim_pitch_y}]
+# Two columns of four units a side. The bottom plates (gp, gn) run the inner
+# edge of each column on metal4 and join above the array, and the gate lines tap
+# the inner column. The top plates join on the input line below.
+set outer_x [expr {$inner_x + $mim_pitch_x}]
+set array_x [expr {$inner_x + $mim_pitch_x / 2.0}]
+set array_bottom 3.0
+set array_y [expr {$array_bottom + 2 * $mim_pitch_y}]
+set array_top [expr {$array_y + 2 * $mim_pitch_y}]
+place_cell $coupling_def xccp -$array_x $array_y
+place_cell $coupling_def xccn $array_x $array_y h
+set plate_bar [list [expr {$array_top + 0.4}] [expr {$array_top + 3.0}]]
+foreach s {-1 1} {
+    foreach centre [list $inner_x $outer_x] {
+        set x [expr {$s * ($centre - 15.67)}]
+        rect m4 [expr {$x - 0.26}] $array_top [expr {$x + 0.26}] [lindex $plate_bar 1]
+    }
+    band m4 [expr {$s * ($inner_x - 15.93)}] [expr {$s * ($outer_x - 15.41)}] $plate_bar
+}
 set input_line [list 0.0 1.2]
 
 
@@ -310,9 +322,11 @@ foreach s {-1 1} {
     wide_stack14 $xa [expr {$term_y + $term_head - 1.0225}] $xb [expr {$term_y + $term_head + 1.0225}]
     rect m4 $xa [expr {$term_y + $term_head - 1.0225}] $xb [lindex $ct_bar 1]
     rect m4 $xa [lindex $input_line 0] $xb [expr {$term_y - $term_head + 1.0225}]
-    set stub [expr {$s * ($column_x + 0.73)}]
-    rect m4 [expr {$stub - 0.26}] [lindex $input_line 0] [expr {$stub + 0.26}] $column_bottom
-    band m4 [expr {min($stub, $x) - 0.26}] [expr {max($stub, $x) + 0.26}] $input_line
+    foreach centre [list $inner_x $outer_x] {
+        set stub [expr {$s * ($centre + 0.73)}]
+        rect m4 [expr {$stub - 0.26}] [lindex $input_line 0] [expr {$stub + 0.26}] $array_bottom
+    }
+    band m4 [expr {$s * ($outer_x + 0.99)}] [expr {$x - $s * 0.26}] $input_line
 }
 rect m4 [expr {-$term_x - $term_edge}] [lindex $ct_bar 0] [expr {$term_x + $term_edge}] [lindex $ct_bar 1]
 
