@@ -335,3 +335,18 @@ wrapper's m was honoured as soon as any generic poly resistor in the deck carrie
 an m. That is why each block passed on its own, next to the other blocks'
 schematics. layout/merge_fingers.py now writes these resistors as the generic
 model with the wrapper's width, as the schematic does.
+
+Noise figure of the drawn pre-driver
+------------------------------------
+
+With the pre-driver drawn (five 30 um units, 9.1 pF, for each input coupling
+cap) the crossings run gave 8.10 dB at ss, 85 C, 3.135 V and low resistors,
+against the 8 dB stretch line, and the stretch row nf_ff_hot fell to 7.90 dB.
+Scratch runs of the noise bench on the schematics at that crossing showed the
+coupling cap to be the lever: it forms a divider with the pair's
+Miller-multiplied input capacitance. Five, six, eight and ten units gave 7.90,
+7.76, 7.59 and 7.49 dB, while a tail of 25 mA gave 7.82 dB, 30 mA 7.72 dB,
+and gate bias resistors of 50 or 100 kohm changed nothing. The caps are now
+eight units (14.6 pF) a side, drawn as 2 x 4 arrays, which costs about 0.6 dB
+of input match and 11,000 um2. On the three extracted blocks the crossing now
+gives 7.78 dB and nf_ff_hot 7.58 dB.

@@ -27,10 +27,10 @@ committed.
      - 15.4
      - 58
    * - pre-driver
-     - 250 x 172
-     - 0.043
+     - 316 x 172
+     - 0.054
      - 0.06
-     - 3.27
+     - 3.89
      - 13
    * - divider
      - 395.5 x 342
@@ -41,7 +41,7 @@ committed.
 
 Sizes and areas are as signoff's lvs check reports them, and the wiring
 capacitance is its pex figure, from the run of `make signoff` of 2026-12-21
-03:20 UTC. Each block has a configuration of its own (signoff/core.toml,
+03:43 UTC. Each block has a configuration of its own (signoff/core.toml,
 signoff/predriver.toml, signoff/divider.toml) with DRC, LVS and a row on the
 block alone, and signoff/pinstack.toml runs every row of the whole driver on the
 three extractions, joined by the ideal top level.
@@ -188,7 +188,7 @@ Pre-driver
 The pre-driver is mirrored about its vertical axis, the p side on the left.
 From the bottom up it holds the input termination with its centre cap, the vss
 bus, the tail, the pair, the output lines, the loads and the vdd bus, with a
-column of input coupling units on each side. inp, inn and vss are on the bottom
+2 x 4 array of input coupling units on each side. inp, inn and vss are on the bottom
 edge, outp, outn and vdd on the top edge, where the two outputs leave side by
 side toward the core, and vcm and vbn enter on the left edge.
 
@@ -202,19 +202,22 @@ five rows of 90 fingers. Each 120 ohm load is eight 5.73 um units, and the 16
 units of both loads alternate p and n in one row, so a gradient along the row
 moves both loads alike.
 
-The input coupling caps and the centre cap are five 30 um MIM units each, 9.1 pF
-against the 10 pF of the first schematic, because 30 um units come in steps of
-1.82 pF and six would give 10.9 pF. The input coupling corner stays below 1 MHz.
-Their bottom plates face the pair's gates, about 130 fF a side to the
-substrate, which with the pair's own capacitance sets the input match. vcm and
-vbn are kept off the coupling caps, where they would load the inputs through the
-top plates.
+Each input coupling cap is eight 30 um MIM units (14.6 pF). It forms a divider
+with the pair's input capacitance, which Miller multiplies, so a larger cap puts
+more of the signal on the gates while the pair's own noise stays. At the slow,
+hot, low-resistance crossing the noise figure on the schematics went from
+7.90 dB with five units to 7.59 dB with eight and 7.49 dB with ten, while the
+worst input reflection up to 1.2 GHz at tt went from -10.4 dB to -9.7 dB with
+ten. Eight units is the compromise. The bottom plates face the pair's gates,
+about 170 fF a side to the substrate. vcm and vbn are kept off the coupling
+caps, where they would load the inputs through the top plates. The centre cap
+is five units (9.1 pF).
 
 The pre-driver's own configuration holds its gain from the input pins into the
 core's input at 1 GHz, loaded by the core, to at least -2 dB. The stack gives at
 least 14.0 dB from its input to the load at every corner and crossing run so
-far, so that keeps the whole gain above 12 dB. The drawn block gives 5.30 dB at
-tt, 5.16 dB at ss_hot, 7.04 dB at ss_cold and 4.72 dB at ff_cold.
+far, so that keeps the whole gain above 12 dB. The drawn block gives 5.98 dB at
+tt, 5.80 dB at ss_hot, 7.71 dB at ss_cold and 5.48 dB at ff_cold.
 
 Divider
 -------
