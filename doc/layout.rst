@@ -188,11 +188,12 @@ Pre-driver
 The pre-driver is mirrored about its vertical axis, the p side on the left.
 From the bottom up it holds the input termination with its centre cap, the vss
 bus, the tail, the pair, the output lines, the loads and the vdd bus, with a
-2 x 4 array of input coupling units on each side. inp, inn and vss are on the bottom
-edge, outp, outn and vdd on the top edge, where the two outputs leave side by
-side toward the core, and vcm and vbn enter on the left edge.
+2 x 4 array of input coupling units on each side. inp, inn and vss are on the
+bottom edge, outp, outn and vdd on the top edge, where the two outputs leave
+side by side toward the core, and vcm and vbn enter on the left edge.
 
-The pair is one row of 100 fingers in groups of half a device each, placed
+The pair is one row of 200 fingers, 100 for each device, in groups of half a
+device each, placed
 A B B A about a tail strip on the axis, so both devices share one centroid and
 one tail node. Each end of the row has a two-finger dummy in its own guard ring
 with every terminal on vss, which LVS drops. A dummy inside the pair's
