@@ -193,9 +193,8 @@ bottom edge, outp, outn and vdd on the top edge, where the two outputs leave
 side by side toward the core, and vcm and vbn enter on the left edge.
 
 The pair is one row of 200 fingers, 100 for each device, in groups of half a
-device each, placed
-A B B A about a tail strip on the axis, so both devices share one centroid and
-one tail node. Each end of the row has a two-finger dummy in its own guard ring
+device each, placed A B B A about a tail strip on the axis, so both devices
+share one centroid and one tail node. Each end of the row has a two-finger dummy in its own guard ring
 with every terminal on vss, which LVS drops. A dummy inside the pair's
 diffusion would share the tail strip, and Magic would then put the tail's whole
 junction area on it (see the failure notes). The tail lies under the pair in
