@@ -274,16 +274,14 @@ the assembled IP, which are not built yet.
        schematic, and no record said which parasitic costs what.
      - minor
      - `make extraction-steps` runs the ac bench with each block's extraction
-       added in turn. At tt the band edge falls from 5.61 GHz (schematics) to
-       3.36 GHz with the core extracted, 3.00 GHz with the pre-driver too, and
-       stays at 3.00 GHz with the divider.
+       added in turn, and the error budget gives the result at every corner.
      - error budget, Where the upper band edge goes
    * - D4
      - The stress margin at compression was 51 mV and the absolute maximum input
        at 50 MHz 1.7 dB past compression.
      - moderate (every row met)
      - An overdrive-safe input is later work; nothing was eased. With the three
-       blocks extracted the worst stress is 1.730 V (ss_cold, 3.465 V).
+       blocks extracted the worst stress is 1.715 V (ss_cold, 3.465 V).
      - stress rows; `make absmax` and the datasheet
    * - D5
      - Pulling vb1 to VSS in standby fights the replica loop, which then sinks
@@ -312,8 +310,8 @@ the assembled IP, which are not built yet.
      - serious (CI)
      - The tail fault now draws and writes the tail as one row of 45 fingers in
        both the script and the schematic, and its entry rebuilds the layout.
-       In the sign-off run it fails the gain row at three corners (9.44 to
-       12.99 dB).
+       In the sign-off run it fails the gain row at tt and ss_hot (10.47 and
+       9.90 dB).
      - faults check of signoff/pinstack.toml and signoff/predriver.toml
    * - D9
      - The assembled IP's wiring would be judged by one row that cannot fail,
