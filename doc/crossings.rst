@@ -10,8 +10,8 @@ ranges, where process, temperature, supply and the passives pull against each
 other. Each block's shortest bench, the core's own stress bench (the core
 alone, driven through the pre-driver's output resistance) and the whole-driver
 benches ac, sp, p1db, stress, iq, noise and loop were run once at each
-crossing, outside CI, on the configuration in benches/crossings.toml. These figures come from the `make crossings` run of signoff 1.6c on benches/crossings.toml, finished 2026-12-21 03:26 UTC.
-The core, the divider and the pre-driver are their extracted layouts. Mismatch was not sampled. Every corner's run finished with exit status 0.
+crossing, outside CI, on the configuration in benches/crossings.toml. These figures come from the `make crossings` run of signoff 1.6c on benches/crossings.toml, finished 2026-12-21 03:49 UTC.
+The core, the pre-driver and the divider are their extracted layouts. Mismatch was not sampled. Every corner's run finished with exit status 0.
 
 Corners
 -------
@@ -76,44 +76,44 @@ nf_ff_hot) are left out.
      - fs_cold_hv
    * - gain
      - ≥ 12 dB
-     - 23.68
-     - 17.91
-     - 18.18
-     - 24.79
-     - 19.47
-     - 23.02
+     - 24.32
+     - 18.63
+     - 18.87
+     - 25.44
+     - 20.13
+     - 23.72
    * - f_high
      - ≥ 1.2 GHz
-     - 2.926
-     - 2.948
-     - 3.174
-     - 3.278
-     - 2.829
-     - 3.276
+     - 2.864
+     - 2.891
+     - 3.124
+     - 3.209
+     - 2.773
+     - 3.213
    * - f_low
      - ≤ 50 MHz
-     - 23.4
-     - 28.73
-     - 27.95
-     - 26.42
-     - 24.72
-     - 28.6
+     - 21.72
+     - 26.76
+     - 25.98
+     - 24.56
+     - 23.2
+     - 26.41
    * - op1db
      - ≥ 8 dBm
-     - 14.73
-     - 12.2
-     - 12.9
-     - 13.72
-     - 13.63
-     - 14.49
+     - 14.79
+     - 12.23
+     - 12.92
+     - 13.81
+     - 13.65
+     - 14.53
    * - k
      - ≥ 1
-     - 2.262
-     - 6.259
-     - 4.45
-     - 2.674
-     - 3.972
-     - 3.04
+     - 2.035
+     - 5.491
+     - 3.923
+     - 2.393
+     - 3.542
+     - 2.694
    * - mu
      - ≥ 1
      - 1.031
@@ -132,52 +132,52 @@ nf_ff_hot) are left out.
      - 80.54
    * - stress_vds
      - ≤ 1.8 V
-     - 1.73
-     - 1.614
-     - 1.652
-     - 1.58
-     - 1.631
-     - 1.636
+     - 1.715
+     - 1.605
+     - 1.646
+     - 1.579
+     - 1.634
+     - 1.679
    * - stress_vgs
      - ≤ 1.8 V
-     - 1.249
-     - 1.083
-     - 1.21
-     - 1.074
-     - 1.14
-     - 1.202
+     - 1.244
+     - 1.08
+     - 1.206
+     - 1.069
+     - 1.135
+     - 1.219
    * - stress_vdg
      - ≤ 1.8 V
-     - 0.9646
-     - 1.059
-     - 0.8642
-     - 1.016
-     - 1.072
-     - 0.8758
+     - 0.9489
+     - 1.045
+     - 0.8459
+     - 0.9995
+     - 1.048
+     - 0.952
    * - iq_trimmed
      - ≤ 5 %
-     - 0.7601
-     - 0.1125
-     - 0.4106
-     - 0.9856
+     - 0.7605
+     - 0.1124
+     - 0.4105
+     - 0.9872
      - 0.8108
      - 0.3582
    * - nf
      - ≤ 8 dB
-     - 4.733
-     - 7.895
-     - 8.099 (miss)
-     - 4.592
-     - 7.314
-     - 5.075
+     - 4.563
+     - 7.58
+     - 7.782
+     - 4.426
+     - 7.046
+     - 4.876
    * - stress_vbs
      - ≤ 1.95 V
-     - 1.513
-     - 1.614
-     - 1.506
-     - 1.575
-     - 1.612
-     - 1.518
+     - 1.501
+     - 1.605
+     - 1.495
+     - 1.565
+     - 1.598
+     - 1.563
    * - p1db_trimmed
      - ≤ 5 %
      - 0.8442
@@ -188,12 +188,12 @@ nf_ff_hot) are left out.
      - 0.4686
    * - p1db_start
      - ≤ 1 %
-     - 0.133
-     - 0.02215
-     - 0.03528
-     - 0.1102
-     - 0.06003
-     - 0.1037
+     - 0.1498
+     - 0.02562
+     - 0.04057
+     - 0.125
+     - 0.06807
+     - 0.1186
    * - stress_trimmed
      - ≤ 5 %
      - 0.8442
@@ -204,12 +204,12 @@ nf_ff_hot) are left out.
      - 0.4686
    * - k_package
      - ≥ 1
-     - 2.262
-     - 6.259
-     - 4.45
-     - 2.674
-     - 3.972
-     - 3.04
+     - 2.035
+     - 5.491
+     - 3.923
+     - 2.393
+     - 3.542
+     - 2.694
    * - mu_package
      - ≥ 1
      - 1.006
@@ -220,12 +220,12 @@ nf_ff_hot) are left out.
      - 1.008
    * - flatness
      - ≤ 1 dB
-     - 0.3218
-     - 0.2908
-     - 0.2082
-     - 0.2404
-     - 0.3499
-     - 0.2084
+     - 0.3441
+     - 0.3102
+     - 0.2213
+     - 0.2582
+     - 0.3711
+     - 0.2243
    * - core_stress_vds
      - ≤ 1.8 V
      - 1.74
@@ -238,9 +238,7 @@ nf_ff_hot) are left out.
 Misses
 ------
 
-- nf at ss_low_rc: 8.099 against ≤ 8 dB (stretch row, reported).
-
-The noise figure misses are analysed in doc/failure_notes.rst, with a trial of more pre-driver current that was not kept. The ff crossing is kept as the stretch row nf_ff_hot, which ff_cold reproduces with its temperature and supply moved, and the others are listed in signoff/pending.
+No row was missed at any crossing.
 
 Block figures
 -------------
@@ -261,12 +259,12 @@ gain, is flat.
      - sf_hot_lv
      - fs_cold_hv
    * - Pre-driver gain into the core's input, 1 GHz (dB)
-     - 7.035
-     - 3.89
-     - 3.316
-     - 6.485
-     - 4.376
-     - 6.167
+     - 7.676
+     - 4.616
+     - 4.006
+     - 7.143
+     - 5.032
+     - 6.864
    * - Stack gain, core input to load, 1 GHz (dB)
      - 16.65
      - 14.02
@@ -282,26 +280,26 @@ gain, is flat.
      - 5.685
      - 5.587
    * - Swing share of M1 at compression, 1 GHz
-     - 0.2849
-     - 0.3904
-     - 0.3526
-     - 0.2745
-     - 0.3404
-     - 0.2999
+     - 0.287
+     - 0.3873
+     - 0.3562
+     - 0.2784
+     - 0.3435
+     - 0.298
    * - Swing share of M2 at compression, 1 GHz
-     - 0.3185
-     - 0.3672
-     - 0.3645
-     - 0.3287
+     - 0.3183
+     - 0.3675
+     - 0.3646
+     - 0.3286
      - 0.3454
-     - 0.3326
+     - 0.3329
    * - Swing share of M3 at compression, 1 GHz
-     - 0.3965
-     - 0.2424
-     - 0.283
-     - 0.3968
-     - 0.3142
-     - 0.3674
+     - 0.3948
+     - 0.2453
+     - 0.2791
+     - 0.393
+     - 0.311
+     - 0.3691
    * - vg3 against VDD
      - 0.925
      - 0.925
@@ -310,40 +308,40 @@ gain, is flat.
      - 0.925
      - 0.925
    * - vg2 against VDD
+     - 0.5998
      - 0.6
      - 0.6
-     - 0.6
-     - 0.6
-     - 0.6
+     - 0.5997
+     - 0.5999
      - 0.6
    * - vcm against VDD
+     - 0.5748
      - 0.575
      - 0.575
-     - 0.575
-     - 0.575
-     - 0.575
+     - 0.5747
+     - 0.5749
      - 0.575
    * - vg3 settling to 1 % after the ramp (ns)
-     - 237.4
-     - 61.22
-     - 60.47
-     - 237.3
-     - 144.3
-     - 126.3
+     - 315.6
+     - 87.1
+     - 84.68
+     - 316.5
+     - 197.4
+     - 173.5
    * - vg2 settling to 1 % after the ramp (ns)
-     - 1045
-     - 557.6
-     - 549.8
-     - 1064
-     - 816.5
-     - 760
+     - 1447
+     - 796.8
+     - 777.9
+     - 1482
+     - 1152
+     - 1073
    * - vcm settling to 1 % after the ramp (ns)
-     - 1076
-     - 578
-     - 569.4
-     - 1096
-     - 842.8
-     - 784.8
+     - 1494
+     - 829.4
+     - 809
+     - 1531
+     - 1193
+     - 1112
    * - Replica bias loop phase margin (deg)
      - 80
      - 84.62
@@ -383,6 +381,6 @@ crossing:
 - ss_cold_hv: code 8, 39.696 mA, 0.76 % from 40 mA.
 - ff_hot_lv: code 9, 39.955 mA, 0.11 % from 40 mA.
 - ss_low_rc: code 10, 39.836 mA, 0.41 % from 40 mA.
-- ff_high_rc: code 7, 39.606 mA, 0.99 % from 40 mA.
+- ff_high_rc: code 7, 39.605 mA, 0.99 % from 40 mA.
 - sf_hot_lv: code 9, 39.676 mA, 0.81 % from 40 mA.
 - fs_cold_hv: code 8, 39.857 mA, 0.36 % from 40 mA.

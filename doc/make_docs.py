@@ -123,8 +123,8 @@ def block_views(cells):
 
 def views_sentence(views):
     """One sentence that says which blocks ran as extracted layouts and which as schematics."""
-    drawn = [BLOCK_NAMES[name] for name, view in views.items() if view == "extracted"]
-    plain = [BLOCK_NAMES[name] for name, view in views.items() if view != "extracted"]
+    drawn = [label for name, label in BLOCK_NAMES.items() if views[name] == "extracted"]
+    plain = [label for name, label in BLOCK_NAMES.items() if views[name] != "extracted"]
     def join(names):
         return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
     if not plain:
@@ -267,21 +267,20 @@ def comparison_section(table):
             drawn = corner_figure(table, row, corner, "the sign-off run")
             lines.append(f"     - {plain:.4g} / {drawn:.4g}")
 
-    steps = [("schematics", schematic), ("core", values(STEPS_RUN / "core", "make extraction-steps")),
-             ("core and pre-driver", values(STEPS_RUN / "core_predriver", "make extraction-steps")),
-             ("all three blocks", table)]
+    steps = [("schematics", schematic, None),
+             ("core", values(STEPS_RUN / "core", "make extraction-steps"), "the core"),
+             ("core and pre-driver", values(STEPS_RUN / "core_predriver", "make extraction-steps"), "the pre-driver"),
+             ("all three blocks", table, "the divider")]
     step_lines = [".. list-table::", "   :header-rows: 1", "", "   * - Extracted", *(f"     - {corner}" for corner in CORNERS)]
-    for label, run in steps:
+    for label, run, _ in steps:
         step_lines.append(f"   * - {label}")
         step_lines += [f"     - {corner_figure(run, 'f_high', corner, label):.3f}" for corner in CORNERS]
-    losses = {}
-    for (_, before), (label, after) in zip(steps, steps[1:]):
-        losses[label] = [corner_figure(before, "f_high", corner, label) - corner_figure(after, "f_high", corner, label)
-                         for corner in CORNERS]
-    total = [corner_figure(schematic, "f_high", corner, "schematics") - corner_figure(table, "f_high", corner, "sign-off")
-             for corner in CORNERS]
-    shares = ", ".join(f"{100 * sum(losses[label]) / sum(total):.0f} % to the {'divider' if label == 'all three blocks' else label.split(' and ')[-1]}"
-                       for label in losses)
+    def summed(run, label):
+        return sum(corner_figure(run, "f_high", corner, label) for corner in CORNERS)
+    total = summed(schematic, "schematics") - summed(table, "the sign-off run")
+    parts = [f"{round(100 * (summed(before, label) - summed(after, label)) / total)} % to {block}"
+             for (_, before, _), (label, after, block) in zip(steps, steps[1:])]
+    shares = ", ".join(parts[:-1]) + " and " + parts[-1]
     return f"""Schematic and extracted blocks
 ------------------------------
 
@@ -302,7 +301,7 @@ summed over the four corners, {shares}. The core brings 15.4 pF of wiring
 capacitance and its MIM bottom plates. The pre-driver's largest extracted
 capacitances are those inside its pair (about 130 fF from each drain to the
 tail and 46 fF from gate to drain) and the coupling caps' bottom plates on its
-gates (about 130 fF a side). The divider only decouples the supply and the
+gates (about 170 fF a side). The divider only decouples the supply and the
 taps, so its extraction moves the band edge little. Which of the core's
 parasitics costs what was not split further.
 

@@ -221,8 +221,8 @@ def render(records, models):
 .. This file is written by doc/make_twotone.py from the runs of `make twotone`.
    Edit the generator, not this file.
 
-The whole driver is driven by two equal tones at 990 and 1010 MHz. {views} Their
-common period is 100 ns, so every read covers whole cycles of both tones and of
+The whole driver is driven by two equal tones at 990 and 1010 MHz. {views} The
+tones' common period is 100 ns, so every read covers whole cycles of both tones and of
 the third-order products at 970 and 1030 MHz. One transient steps the tones up
 5 dB every 200 ns and reads the last 100 ns of each level. The strongest level
 is meant to put the two tones together about 5 dB below the input 1-dB

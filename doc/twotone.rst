@@ -4,9 +4,8 @@ Two-tone intermodulation
 .. This file is written by doc/make_twotone.py from the runs of `make twotone`.
    Edit the generator, not this file.
 
-The whole driver, with the core as its extracted layout and the pre-driver and
-divider as schematics, is driven by two equal tones at 990 and 1010 MHz. Their
-common period is 100 ns, so every read covers whole cycles of both tones and of
+The whole driver is driven by two equal tones at 990 and 1010 MHz. The core, the pre-driver and the divider are their extracted layouts. The
+tones' common period is 100 ns, so every read covers whole cycles of both tones and of
 the third-order products at 970 and 1030 MHz. One transient steps the tones up
 5 dB every 200 ns and reads the last 100 ns of each level. The strongest level
 is meant to put the two tones together about 5 dB below the input 1-dB
@@ -29,14 +28,14 @@ step and reltol of 1e-4 moved no IM3 product by more than 0.02 dB. Levels of
 others' by less than 0.03 dB, so incomplete settling costs at most 0.1 dB of
 OIP3.
 
-These figures come from the `make twotone` run of signoff 1.6c on benches/twotone.toml, finished 2026-12-21 00:02 UTC.
+These figures come from the `make twotone` run of signoff 1.6c on benches/twotone.toml, finished 2026-12-21 03:53 UTC.
 
 tt
 --
 
-The trim search chose code 9, and the output-stage current drifted 0.0109 % over the first 20 ns.
-The input 1-dB compression is -6.22 dBm here, and the strongest level puts the two tones together 6.0 dB below it.
-At the gentlest level that clears the floor the OIP3 is 23.23 dBm.
+The trim search chose code 9, and the output-stage current drifted 0.011 % over the first 20 ns.
+The input 1-dB compression is -6.56 dBm here, and the strongest level puts the two tones together 5.8 dB below it.
+At the gentlest level that clears the floor the OIP3 is 23.10 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -53,67 +52,67 @@ At the gentlest level that clears the floor the OIP3 is 23.23 dBm.
      - Model OIP3 (dBm)
      - Note
    * - 1
-     - -35.18
-     - -13.81
-     - -87.99
-     - -87.88
-     - 23.23
-     - -127.53
-     - -87.56
-     - -87.48
-     - 23.12
+     - -35.40
+     - -13.74
+     - -87.53
+     - -87.42
+     - 23.10
+     - -126.68
+     - -87.27
+     - -87.17
+     - 23.08
      -
    * - 2
-     - -30.18
-     - -8.82
-     - -73.07
-     - -72.97
-     - 23.26
-     - -122.15
-     - -72.56
-     - -72.48
-     - 23.12
+     - -30.40
+     - -8.75
+     - -72.61
+     - -72.51
+     - 23.13
+     - -121.32
+     - -72.27
+     - -72.17
+     - 23.08
      - IM3 slope 2.98 dB/dB
    * - 3
-     - -25.18
-     - -3.84
-     - -58.05
-     - -57.95
-     - 23.21
-     - -113.52
-     - -57.56
-     - -57.48
-     - 23.12
+     - -25.40
+     - -3.78
+     - -57.60
+     - -57.50
+     - 23.08
+     - -112.12
+     - -57.27
+     - -57.17
+     - 23.08
      - IM3 slope 3.00 dB/dB
    * - 4
-     - -20.18
-     - 1.07
-     - -42.99
-     - -42.89
-     - 23.05
-     - -98.71
-     - -42.57
-     - -42.49
-     - 23.12
+     - -20.41
+     - 1.13
+     - -42.55
+     - -42.46
+     - 22.92
+     - -98.23
+     - -42.28
+     - -42.18
+     - 23.08
      - IM3 slope 3.01 dB/dB
    * - 5
-     - -15.19
-     - 5.79
-     - -27.98
-     - -27.89
-     - 22.63
-     - -84.05
-     - -27.60
-     - -27.51
-     - 23.12
-     - IM3 slope 3.01 dB/dB
+     - -15.42
+     - 5.84
+     - -27.59
+     - -27.50
+     - 22.51
+     - -83.54
+     - -27.31
+     - -27.21
+     - 23.08
+     - IM3 slope 3.00 dB/dB
 
 ff_cold
 -------
 
-The trim search chose code 7, and the output-stage current drifted 0.0077 % over the first 20 ns.
-The input 1-dB compression is -8.72 dBm here, and the strongest level puts the two tones together 4.1 dB below it.
-At the gentlest level that clears the floor the OIP3 is 22.75 dBm.
+The trim search chose code 7, and the output-stage current drifted 0.00795 % over the first 20 ns.
+The input 1-dB compression is -9.10 dBm here, and the strongest level puts the two tones together 3.9 dB below it.
+At the gentlest level that clears the floor the OIP3 is 22.63 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -130,57 +129,57 @@ At the gentlest level that clears the floor the OIP3 is 22.75 dBm.
      - Model OIP3 (dBm)
      - Note
    * - 1
-     - -35.83
-     - -12.99
-     - -84.61
-     - -84.47
-     - 22.75
-     - -125.33
-     - -84.24
-     - -84.16
-     - 22.65
+     - -36.01
+     - -12.81
+     - -83.86
+     - -83.71
+     - 22.63
+     - -124.33
+     - -83.66
+     - -83.56
+     - 22.61
      -
    * - 2
-     - -30.83
-     - -8.00
-     - -69.66
-     - -69.54
-     - 22.77
-     - -118.40
-     - -69.24
-     - -69.16
+     - -31.01
+     - -7.83
+     - -68.90
+     - -68.78
      - 22.65
+     - -117.65
+     - -68.66
+     - -68.56
+     - 22.61
      - IM3 slope 2.99 dB/dB
    * - 3
-     - -25.83
-     - -3.04
-     - -54.60
-     - -54.49
-     - 22.68
-     - -112.38
-     - -54.24
-     - -54.16
-     - 22.65
+     - -26.01
+     - -2.87
+     - -53.85
+     - -53.72
+     - 22.56
+     - -110.34
+     - -53.67
+     - -53.57
+     - 22.61
      - IM3 slope 3.01 dB/dB
    * - 4
-     - -20.83
-     - 1.83
-     - -39.43
-     - -39.31
-     - 22.40
-     - -97.95
-     - -39.25
-     - -39.17
-     - 22.65
+     - -21.02
+     - 1.99
+     - -38.68
+     - -38.56
+     - 22.27
+     - -97.41
+     - -38.68
+     - -38.59
+     - 22.61
      - IM3 slope 3.04 dB/dB
    * - 5
-     - -15.85
-     - 6.40
-     - -24.19
-     - -24.09
-     - 21.65
-     - -82.91
-     - -24.29
-     - -24.21
-     - 22.65
-     - IM3 slope 3.05 dB/dB
+     - -16.04
+     - 6.54
+     - -23.51
+     - -23.40
+     - 21.51
+     - -82.17
+     - -23.74
+     - -23.64
+     - 22.61
+     - IM3 slope 3.04 dB/dB

@@ -31,56 +31,71 @@ compared there with the whole driver. Each drawn block's own configuration
 adds DRC, LVS and one or more rows on that block alone.
 
 <!-- results begin -->
-From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-21 00:23 UTC (verdict PASS). Rows with mismatch samples or package combinations show the worst at each corner.
+From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-21 03:43 UTC (verdict PASS). Rows with mismatch samples or package combinations show the worst at each corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| gain | ≥ 12 dB | 21.38 | 20.69 | 23.83 | 22.84 | met |
-| f_high | ≥ 1.2 GHz | 3.291 | 2.777 | 3.183 | 4.456 | met |
-| f_low | ≤ 50 MHz | 25.69 | 20.18 | 22.92 | 36.97 | met |
-| op1db | ≥ 8 dBm | 14.12 | 13.76 | 14.69 | 13.07 | met |
-| k | ≥ 1 | 3.371 | 2.661 | 2.2 | 3.784 | met |
+| gain | ≥ 12 dB | 21.66 | 20.9 | 24.1 | 23.2 | met |
+| f_high | ≥ 1.2 GHz | 2.939 | 2.464 | 2.829 | 4.023 | met |
+| f_low | ≤ 50 MHz | 24.28 | 19.25 | 21.73 | 34.66 | met |
+| op1db | ≥ 8 dBm | 14.07 | 13.69 | 14.65 | 13.06 | met |
+| k | ≥ 1 | 3.15 | 2.558 | 2.096 | 3.467 | met |
 | mu | ≥ 1 | 1.037 | 1.032 | 1.032 | 1.042 | met |
-| bias_loop | ≥ 45 deg | 81.54 | 82.12 | 81.25 | 80.38 | met |
-| stress_vds | ≤ 1.8 V | 1.637 | 1.644 | 1.749 | 1.611 | met |
-| stress_vgs | ≤ 1.8 V | 1.176 | 1.226 | 1.256 | 1.068 | met |
-| stress_vdg | ≤ 1.8 V | 0.9941 | 0.8748 | 0.9847 | 1.051 | met |
-| iq_trimmed | ≤ 5 % | 0.5539 | 0.4219 | 0.9661 | 0.9701 | met |
-| iq_trimmed_mismatch | ≤ 5 % | 1.15 (worst of 20) | 1.126 (worst of 20) | 0.9081 (worst of 20) | 1.224 (worst of 20) | met |
-| iq_untrimmed | ≤ 5 % | 6.1 (worst of 20) | 8.846 (worst of 20) | 8.404 (worst of 20) | 5.17 (worst of 20) | missed (stretch) |
-| power | ≤ 330 mW | 246.9 |  |  |  | met |
-| function_typical | ≥ 12 dB | 21.3 |  |  |  | met |
-| function | ≥ 12 dB | 21.3 | 20.61 | 23.72 | 22.74 | met |
-| model_gain | ≤ 0.5 dB | 0.05585 | 0.1111 | 0.05357 | 0.02735 | met |
-| oip3 | ≥ 18 dBm | 23.12 | 22.98 | 24.1 | 22.66 | met (stretch) |
-| nf | ≤ 8 dB | 6.151 | 6.78 | 4.686 | 5.386 | met (stretch) |
-| stress_vbs | ≤ 1.95 V | 1.578 | 1.495 | 1.528 | 1.611 | met |
-| powerup_vds | ≤ 1.8 V | 1.435 | 1.504 | 1.602 | 1.397 | met |
-| powerup_vgs | ≤ 1.8 V | 1.016 | 1.037 | 1.053 | 0.9407 | met |
-| powerup_vdg | ≤ 1.8 V | 0.9601 | 0.9829 | 1.026 | 0.9175 | met |
-| powerup_vbs | ≤ 1.95 V | 1.08 | 1.01 | 0.999 | 1.171 | met |
-| p1db_trimmed | ≤ 5 % | 0.4689 | 0.4723 | 0.8877 | 1.083 | met |
-| p1db_start | ≤ 1 % | 0.08102 | 0.0783 | 0.1333 | 0.056 | met |
-| stress_trimmed | ≤ 5 % | 0.5264 | 1.182 | 0.8452 | 1.083 | met |
-| gain_mismatch | ≥ 12 dB | 21.3 (worst of 20) | 20.65 (worst of 20) | 23.75 (worst of 20) | 22.78 (worst of 20) | met |
-| f_high_mismatch | ≥ 1.2 GHz | 3.269 (worst of 20) | 2.768 (worst of 20) | 3.162 (worst of 20) | 4.443 (worst of 20) | met |
-| f_low_mismatch | ≤ 50 MHz | 25.91 (worst of 20) | 20.38 (worst of 20) | 23.11 (worst of 20) | 37.27 (worst of 20) | met |
-| k_package | ≥ 1 | 3.371 (worst of 4) | 2.66 (worst of 4) | 2.2 (worst of 4) | 3.784 (worst of 4) | met |
-| mu_package | ≥ 1 | 1.007 (worst of 4) | 1.006 (worst of 4) | 1.006 (worst of 4) | 1.009 (worst of 4) | met |
+| bias_loop | ≥ 45 deg | 81.54 | 82.12 | 81.24 | 80.37 | met |
+| stress_vds | ≤ 1.8 V | 1.649 | 1.649 | 1.715 | 1.594 | met |
+| stress_vgs | ≤ 1.8 V | 1.186 | 1.235 | 1.244 | 1.06 | met |
+| stress_vdg | ≤ 1.8 V | 1.04 | 0.9162 | 0.9489 | 1.011 | met |
+| iq_trimmed | ≤ 5 % | 0.5543 | 0.4288 | 0.9681 | 0.964 | met |
+| iq_trimmed_mismatch | ≤ 5 % | 1.228 (worst of 20) | 1.03 (worst of 20) | 1.121 (worst of 20) | 1.194 (worst of 20) | met |
+| iq_untrimmed | ≤ 5 % | 8.709 (worst of 20) | 11.16 (worst of 20) | 11.23 (worst of 20) | 7.439 (worst of 20) | missed (stretch) |
+| power | ≤ 330 mW | 246.8 |  |  |  | met |
+| function_typical | ≥ 12 dB | 21.59 |  |  |  | met |
+| function | ≥ 12 dB | 21.59 | 20.82 | 23.98 | 23.09 | met |
+| model_gain | ≤ 0.5 dB | 0.05883 | 0.1216 | 0.05723 | 0.0223 | met |
+| oip3 | ≥ 18 dBm | 23.07 | 22.9 | 24.05 | 22.62 | met (stretch) |
+| nf | ≤ 8 dB | 6.071 | 6.718 | 4.636 | 5.294 | met (stretch) |
+| stress_vbs | ≤ 1.95 V | 1.604 | 1.519 | 1.501 | 1.587 | met |
+| powerup_vds | ≤ 1.8 V | 1.45 | 1.526 | 1.599 | 1.4 | met |
+| powerup_vgs | ≤ 1.8 V | 0.9945 | 1.034 | 1.051 | 0.9359 | met |
+| powerup_vdg | ≤ 1.8 V | 0.9366 | 0.955 | 0.997 | 0.9124 | met |
+| powerup_vbs | ≤ 1.95 V | 1.066 | 0.9891 | 0.9793 | 1.164 | met |
+| p1db_trimmed | ≤ 5 % | 0.4693 | 0.4788 | 0.8898 | 1.077 | met |
+| p1db_start | ≤ 1 % | 0.0816 | 0.07695 | 0.1321 | 0.05788 | met |
+| stress_trimmed | ≤ 5 % | 0.5261 | 1.179 | 0.8442 | 1.077 | met |
+| gain_mismatch | ≥ 12 dB | 21.57 (worst of 20) | 20.86 (worst of 20) | 24 (worst of 20) | 23.12 (worst of 20) | met |
+| f_high_mismatch | ≥ 1.2 GHz | 2.925 (worst of 20) | 2.456 (worst of 20) | 2.814 (worst of 20) | 4.013 (worst of 20) | met |
+| f_low_mismatch | ≤ 50 MHz | 24.47 (worst of 20) | 19.41 (worst of 20) | 21.87 (worst of 20) | 34.91 (worst of 20) | met |
+| k_package | ≥ 1 | 3.15 (worst of 4) | 2.558 (worst of 4) | 2.095 (worst of 4) | 3.467 (worst of 4) | met |
+| mu_package | ≥ 1 | 1.007 (worst of 4) | 1.006 (worst of 4) | 1.007 (worst of 4) | 1.009 (worst of 4) | met |
 | rf_loop | ≥ 45 deg | 94.9 | 103.8 | 96.11 | 78.6 | met |
 | rf_loop_package | ≥ 45 deg | 94.9 (worst of 4) | 103.8 (worst of 4) | 96.11 (worst of 4) | 78.6 (worst of 4) | met |
-| nf_ff_hot | ≤ 8 dB |  |  |  | 7.698 | met (stretch) |
-| flatness | ≤ 1 dB | 0.2114 | 0.3672 | 0.2475 | 0.05736 | met |
-| model_f_high | ≤ 10 % | 1.46 | 0.008971 | 1.042 | 2.877 | met |
-| model_f_low | ≤ 10 % | 0.9474 | 0.4534 | 0.2554 | 1.406 | met |
-| model_nf | ≤ 0.5 dB | 0.02006 | 0.02392 | 0.0175 | 0.01316 | met |
-| model_trim | ≤ 1 % | 0.05675 | 0.1427 | 0.1338 | 0.06875 | met |
+| nf_ff_hot | ≤ 8 dB |  |  |  | 7.58 | met (stretch) |
+| flatness | ≤ 1 dB | 0.3051 | 0.5075 | 0.3537 | 0.09708 | met |
+| model_f_high | ≤ 10 % | 1.156 | 0.06759 | 0.9058 | 2.377 | met |
+| model_f_low | ≤ 10 % | 0.5043 | 0.8239 | 0.7163 | 0.8393 | met |
+| model_nf | ≤ 0.5 dB | 0.03831 | 0.04711 | 0.03386 | 0.02578 | met |
+| model_trim | ≤ 1 % | 0.05675 | 0.1427 | 0.1335 | 0.06925 | met |
 
-The drawn core alone, from the same run of `make check` on signoff/core.toml (verdict PASS, with DRC and LVS):
+The drawn core alone, from the same run of `make signoff` on signoff/core.toml (verdict PASS, with DRC and LVS):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| stress_vds | ≤ 1.8 V | 1.678 | 1.675 | 1.74 | 1.695 | met |
+| stress_vds | ≤ 1.8 V | 1.678 | 1.675 | 1.74 | 1.696 | met |
+
+The drawn pre-driver alone, from the same run of `make signoff` on signoff/predriver.toml (verdict PASS, with DRC and LVS):
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| predriver_gain | ≥ -2 dB | 5.981 | 5.796 | 7.71 | 5.483 | met |
+
+The drawn divider alone, from the same run of `make signoff` on signoff/divider.toml (verdict PASS, with DRC and LVS):
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| vg3_ratio | ≥ 0.92 and ≤ 0.93 | 0.925 | 0.925 | 0.925 | 0.925 | met |
+| vg2_ratio | ≥ 0.595 and ≤ 0.605 | 0.6 | 0.6 | 0.6 | 0.6 | met |
+| vg3_ratio_mismatch | ≥ 0.92 and ≤ 0.93 | 0.9244 (worst of 20) |  |  |  | met |
+| vg2_ratio_mismatch | ≥ 0.595 and ≤ 0.605 | 0.5992 (worst of 20) |  |  |  | met |
 <!-- results end -->
 
 | Pin | Direction | Description |
