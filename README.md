@@ -157,10 +157,11 @@ side by side: `signoff/pinstack.toml` (the whole driver on the three extracted
 blocks), and `signoff/core.toml`, `signoff/predriver.toml` and
 `signoff/divider.toml` (each drawn block alone, with DRC and LVS). Each
 configuration's output is printed whole when it ends, and the open items of
-`signoff/pending` follow the four verdicts. CI runs
-`.ci/run`, which installs what the project uses and then runs `make check`. On
-8 cores the whole of `make check` took 470 s in the CI run on a clean clone that finished at 2026-12-21 01:05 UTC,
-against a budget of 30 minutes.
+`signoff/pending` follow the four verdicts. CI runs `.ci/run`, which installs
+what the project uses and then runs `make check`. On 8 cores the whole of
+`make check` took 226 s in the CI run on a clean clone that finished at
+2026-12-21 04:00 UTC, against a budget of 25 minutes.
+
 `make sim BENCH=p1db CORNER=ss_hot` runs one bench at one corner while
 designing. Longer records run outside CI, each after a whole sign-off run:
 
