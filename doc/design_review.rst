@@ -281,7 +281,9 @@ the assembled IP, which are not built yet.
        at 50 MHz 1.7 dB past compression.
      - moderate (every row met)
      - An overdrive-safe input is later work; nothing was eased. With the three
-       blocks extracted the worst stress is 1.715 V (ss_cold, 3.465 V).
+       blocks extracted the worst stress is 1.715 V (ss_cold, 3.465 V), and
+       `make absmax` reaches 1.8 V 3.8 dB past input compression at 1 GHz and
+       1.6 dB past it at 50 MHz.
      - stress rows; `make absmax` and the datasheet
    * - D5
      - Pulling vb1 to VSS in standby fights the replica loop, which then sinks
