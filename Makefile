@@ -2,12 +2,12 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pinstack.toml
-SIGNOFF_CONFIGS := pinstack core predriver divider
+SIGNOFF_CONFIGS := pinstack ip core predriver divider
 BENCH ?= ac
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: setup test signoff check $(SIGNOFF_CONFIGS:%=signoff-%) sim lock docs datasheet schematic-figures extraction-steps crossings absmax twotone layout extract layout-png clean
+.PHONY: setup test signoff check $(SIGNOFF_CONFIGS:%=signoff-%) sim lock docs datasheet schematic-figures extraction-steps crossings absmax twotone layout extract antenna layout-png clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
@@ -26,9 +26,9 @@ signoff: layout
 # the whole driver runs most of the simulations, so it gets most of the cores
 $(SIGNOFF_CONFIGS:%=signoff-%): signoff-%:
 	@echo "== signoff/$*.toml"
-	signoff run -j $(if $(filter pinstack,$*),5,1) signoff/$*.toml
+	signoff run -j $(if $(filter pinstack,$*),3,$(if $(filter ip,$*),2,1)) signoff/$*.toml
 
-check: test signoff
+check: test antenna signoff
 
 # one bench at one corner while designing, e.g. make sim BENCH=p1db CORNER=ss_hot
 sim:
@@ -70,7 +70,8 @@ crossings:
 	done
 	$(PYTHON) doc/make_crossings.py
 
-# the stress sweep carried past compression at 3.465 V, for the datasheet's absolute maximum input level; outside CI
+# the stress sweep carried past compression at 3.465 V on the assembled IP, for the datasheet's absolute
+# maximum input level; outside CI
 ABSMAX_CORNERS := tt ss_hot ss_cold ff_cold
 absmax: layout
 	@mkdir -p build/absmax
@@ -83,17 +84,21 @@ absmax: layout
 	done
 	$(PYTHON) doc/make_absmax.py
 
-# two equal tones near 1 GHz at five levels at tt and at the corner of the lowest model OIP3, with the
-# model's prediction beside them; outside CI, failed runs kept
+# two equal tones near 1 GHz at five levels at tt and at the corner of the lowest model OIP3, on the
+# assembled IP, with the model's prediction beside them (fitted from the blocks); outside CI, failed
+# runs kept
 TWOTONE_CORNERS ?= tt ff_cold
 twotone: layout
-	@mkdir -p build/twotone
+	@mkdir -p build/twotone/model
 	@for corner in $(TWOTONE_CORNERS); do \
 	  echo "twotone $$corner"; \
-	  rm -rf build/twotone/$$corner; \
+	  rm -rf build/twotone/$$corner build/twotone/model/$$corner; \
 	  signoff sim -j $(JOBS) --out build/twotone/$$corner benches/twotone.toml \
-	    twotone model p1db --corner $$corner --samples 0 > build/twotone/$$corner.log 2>&1; \
+	    twotone p1db --corner $$corner --samples 0 > build/twotone/$$corner.log 2>&1; \
 	  echo "exit $$?" >> build/twotone/$$corner.log; \
+	  signoff sim --out build/twotone/model/$$corner $(CONFIG) model --corner $$corner --samples 0 \
+	    > build/twotone/model/$$corner.log 2>&1; \
+	  echo "exit $$?" >> build/twotone/model/$$corner.log; \
 	done
 	$(PYTHON) doc/make_twotone.py $(TWOTONE_CORNERS)
 
@@ -104,12 +109,17 @@ datasheet:
 # the drawn blocks: GDS, the merged extraction for the benches, and the pictures in doc/
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := core predriver divider
+CELLS := $(BLOCKS) pinstack
 
-layout: $(foreach block,$(BLOCKS),build/layout/$(block).gds build/layout/$(block).extracted.spice)
+layout: $(foreach cell,$(CELLS),build/layout/$(cell).gds build/layout/$(cell).extracted.spice) \
+  build/layout/pinstack.lef
 
-extract: $(foreach block,$(BLOCKS),build/layout/$(block).extracted.spice)
+extract: $(foreach cell,$(CELLS),build/layout/$(cell).extracted.spice)
 
 build/layout/core.gds: layout/core_bias.tcl
+
+# the IP places the blocks as built, from their saved cells
+build/layout/pinstack.gds: $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
@@ -122,6 +132,30 @@ build/layout/%.extracted.spice: build/layout/%.gds layout/extract.tcl layout/mer
 	CELL=$* $(MAGIC) layout/extract.tcl < /dev/null > build/layout/$*.extract.log 2>&1
 	@test -s build/layout/$*/ext/$*.spice || { tail -20 build/layout/$*.extract.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/layout/$*/ext/$*.spice circuits/$*.spice $* $@
+
+build/layout/%.lef: build/layout/%.gds layout/lef.tcl
+	rm -f $@
+	CELL=$* $(MAGIC) layout/lef.tcl < /dev/null > build/layout/$*.lef.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.lef.log; exit 1; }
+
+# Magic's antenna check, which the sign-off does not run: the planted plates of
+# tests/cases/antenna_plate.tcl must be flagged first (the small plate and the
+# diode-tied plate must pass; poly is outside Magic's check), then every cell must
+# be clean
+ANTENNA_CELLS := $(CELLS)
+ANTENNA_PLANTED := gate_li gate_m1 gate_m2 gate_m3 gate_m4 gate_mimtop gate_mimbottom
+
+antenna: $(ANTENNA_CELLS:%=build/layout/%.gds)
+	@mkdir -p build/antenna
+	$(MAGIC) tests/cases/antenna_plate.tcl < /dev/null > build/antenna/plate.log 2>&1
+	CELL=antenna_plate MAG=build/antenna/plate/mag $(MAGIC) layout/antenna.tcl < /dev/null \
+	  > build/antenna/antenna_plate.log 2>&1
+	$(PYTHON) layout/antenna.py build/antenna/antenna_plate.log --expect $(ANTENNA_PLANTED)
+	@status=0; for cell in $(ANTENNA_CELLS); do \
+	  CELL=$$cell MAG=build/layout/$$cell/mag $(MAGIC) layout/antenna.tcl < /dev/null \
+	    > build/antenna/$$cell.log 2>&1; \
+	  echo "antenna $$cell:"; $(PYTHON) layout/antenna.py build/antenna/$$cell.log || status=1; \
+	done; exit $$status
 
 layout-png: $(BLOCKS:%=build/layout/%.gds)
 	for block in $(BLOCKS); do \

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """pinstack rfloop: each arm's Rf-Cfb loop broken between Rf and Cfb, Tian's loop gain in differential and common mode."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -14,8 +15,9 @@ from pinstack import deck as deck_text  # noqa: E402
 from pinstack import post  # noqa: E402
 from pinstack.measure import MeasureError  # noqa: E402
 
+# the subcircuit that holds both arms, and its instance path in the bench
+TOPS = {"core": "xdut.xcore", "pinstack": "xdut"}
 CORE = "core"
-CORE_PATH = "xdut.xcore"
 ARMS = ("p", "n")
 RESISTOR = re.compile(r"sky130_fd_pr__res_high_po(_\w+)?$")
 SWEEP = "dec 40 100k 100g"
@@ -117,12 +119,13 @@ def resistors(lines, definitions, top=CORE):
     return found
 
 
-def feedback_resistors(lines, definitions):
+def feedback_resistors(lines, definitions, top=CORE):
     """The one Rf of each arm, between its output net and its feedback net."""
-    every = resistors(lines, definitions)
+    every = resistors(lines, definitions, top)
+    inside = "" if top == CORE else "xcore_"
     matches = {}
     for arm in ARMS:
-        output, feedback = f"out{arm}", f"xarm{arm}_feedback"
+        output, feedback = f"out{arm}", f"{inside}xarm{arm}_feedback"
         hits = [item for item in every if sorted(item[3]) == sorted((output, feedback))]
         if len(hits) != 1:
             raise MeasureError(f"expected one res_high_po between {output} and {feedback}, found {len(hits)}")
@@ -152,7 +155,7 @@ def placements(lines, definitions, top=CORE):
     return counts
 
 
-def break_loops(text):
+def break_loops(text, top=CORE):
     """Copy of the netlist with a probe between Rf and the feedback node of each arm.
 
     The probe is a 0 V source from a new node x to the feedback node and a
@@ -161,13 +164,15 @@ def break_loops(text):
     """
     lines = logical_lines(text)
     definitions = parse(lines)
-    matches = feedback_resistors(lines, definitions)
+    if top not in TOPS:
+        raise MeasureError(f"no instance path known for {top}")
+    matches = feedback_resistors(lines, definitions, top)
 
     # A definition shared by both arms gets one probe, reached per arm by its instance path.
     sites = {}
     for arm, (definition, index, path, side) in matches.items():
         sites.setdefault((definition, index, side), []).append((arm, path))
-    counts = placements(lines, definitions)
+    counts = placements(lines, definitions, top)
     for (definition, _, _), users in sites.items():
         if counts.get(definition, 0) != len(users):
             raise MeasureError(
@@ -191,7 +196,7 @@ def break_loops(text):
         lines[index] = " ".join(words)
         inserts[index] = [f"{source} {node} {feedback} dc 0 ac 0", f"{injector} 0 {node} dc 0 ac 0"]
         for arm, path in users:
-            prefix = ".".join([CORE_PATH] + path)
+            prefix = ".".join([TOPS[top]] + path)
             probes[arm] = {"x": f"{prefix}.{node}", "v": f"v.{prefix}.{source}", "i": f"i.{prefix}.{injector}"}
 
     # a '.end' would stop the bench inside the netlist
@@ -235,19 +240,22 @@ def control(probes):
     return steps
 
 
-def fixture_text():
-    top = (deck_text.ROOT / "circuits" / "pinstack.spice").read_text()
-    if not re.search(r"(?m)^xcore\s.*\score\s*$", top):
+def fixture_text(top=CORE):
+    """The fixture; with the whole IP under test its netlist brings the top level itself."""
+    if top == "pinstack":
+        return deck_text.fixture_text("* the top level is the extracted pinstack\n")
+    text = (deck_text.ROOT / "circuits" / "pinstack.spice").read_text()
+    if not re.search(r"(?m)^xcore\s.*\score\s*$", text):
         raise MeasureError("the top level places no core as xcore")
-    return deck_text.fixture_text(top)
+    return deck_text.fixture_text(text)
 
 
-def deck(header, probes):
+def deck(header, probes, top=CORE):
     return "\n".join([
         "* pinstack rfloop: Rf loop gain of each arm by Tian's method, differential and common mode",
         f'.include "{header}"',
         '.include "rfloop_netlist.spice"',
-        fixture_text(),
+        fixture_text(top),
         (ROOT / "benches" / "load.spice").read_text(),
         *deck_text.run_params(header),
         (ROOT / "benches" / "trim.spice").read_text(),
@@ -260,11 +268,15 @@ def deck(header, probes):
     ])
 
 
-def main():
+def main(argv):
+    options = argparse.ArgumentParser(description="Rf loop gain of each arm")
+    options.add_argument("--top", choices=sorted(TOPS), default=CORE,
+                         help="the subcircuit under test that holds both arms")
+    top = options.parse_args(argv).top
     folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist, probes = break_loops(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    netlist, probes = break_loops(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), top)
     (folder / "rfloop_netlist.spice").write_text(netlist)
-    (folder / "rfloop.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], probes))
+    (folder / "rfloop.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], probes, top))
     for mode in MODES:
         for injection in ("v", "i"):
             (folder / f"rfloop_{mode}_{injection}.txt").unlink(missing_ok=True)
@@ -289,7 +301,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (MeasureError, KeyError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         sys.exit(1)

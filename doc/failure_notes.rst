@@ -350,3 +350,51 @@ and gate bias resistors of 50 or 100 kohm changed nothing. The caps are now
 eight units (14.6 pF) a side, drawn as 2 x 4 arrays, which costs about 0.6 dB
 of input match and 11,000 um2. On the three extracted blocks the crossing now
 gives 7.78 dB and nf_ff_hot 7.58 dB.
+
+g1 shorted to the feedback node in the turned Cc arrays
+-------------------------------------------------------
+
+To face the pre-driver, the Cc arrays were turned so that their bottom plates
+(the arm input) join along the lower edge and their top plates (g1) along the
+upper edge, with a metal4 riser between the Cfb and Cc arrays bringing g1 up.
+The core's LVS then found g1 and the feedback node as one net (layout/core.tcl
+alone, signoff/core.toml with lvs only). The riser started on the Cfb array's
+last column strip, and the Cfb's top-plate strip, which is the feedback node,
+runs to the very edge of the array at its top. The riser now starts 0.4 um
+beyond the array's edge, and the g1 wire along the bottom reaches it there.
+
+vdd shorted to vss in the first assembly
+----------------------------------------
+
+The first flat extraction of the assembled IP reported its vdd and vss ports
+shorted. Extracting with one group of the top-level wiring left out at a time
+pointed at the divider's vss column, which was drawn with its x and y
+coordinates out of order, so one metal5 rectangle crossed the vdd strap along
+the bottom. The rectangle is now written as x1 y1 x2 y2.
+
+The divider's taps under its own vss strip
+------------------------------------------
+
+The first vg2 and vg3 routes rose on metal5 from the divider's tap bar over its
+tap caps, and met the divider's metal5 vss strip along its top edge. vcm can
+leave the bar under the divider's vss column on metal4, but vg2 and vg3 cannot
+pass the tap caps on metal4, whose top plates are there. layout/divider.tcl now
+brings vg3 and vg2 up to its top edge on metal5 itself, through breaks in the
+vss strip, and the IP routes them on from there.
+
+Saving the IP rewrote the blocks' cells
+---------------------------------------
+
+Saving the assembled IP with the blocks' own save procedure (``writeall``) tried
+to write every block's cells again, through paths that no longer held from the
+IP's folder, and wrote an empty GDS. layout/pinstack.tcl saves only its own top
+cell, and a fresh Magic writes the GDS from the saved cells, as for the blocks.
+
+Too few vias where the pre-driver's supply changes layer
+--------------------------------------------------------
+
+The pre-driver's 22.5 mA comes from the right vdd rail on metal5, drops to
+metal4 to pass under the right vss rail, and rises to the vdd rail again. The
+first drop was one column of four via4 cuts, 10 mA at the kit's 2.49 mA a cut,
+found when the paths were checked against the current-density rules by hand.
+The drop is now six columns (24 cuts, 60 mA).

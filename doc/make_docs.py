@@ -3,6 +3,7 @@
 
 import csv
 import datetime
+import json
 import re
 import statistics
 import sys
@@ -14,7 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "pinstack"
 SCHEMATIC_RUN = ROOT / "build" / "schematic"
 STEPS_RUN = ROOT / "build" / "steps"
-BLOCK_RUNS = [("core", "the drawn core alone"), ("predriver", "the drawn pre-driver alone"),
+BLOCK_RUNS = [("ip", "the assembled IP, extracted flat with the wiring between its blocks"),
+              ("core", "the drawn core alone"), ("predriver", "the drawn pre-driver alone"),
               ("divider", "the drawn divider alone")]
 CROSSINGS = ROOT / "build" / "crossings"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -53,6 +55,19 @@ def verdict(run=RUN):
     if not match or not version:
         fail("report.json has no verdict")
     return match[1], version[1]
+
+
+def layout_checks(run):
+    """The layout checks that a drawn cell's run passed, in words."""
+    try:
+        checks = json.loads((run / "report.json").read_text())["checks"]
+    except (OSError, ValueError, KeyError):
+        fail(f"{run}/report.json has no checks")
+    passed = [label for name, label in (("drc", "DRC"), ("lvs", "LVS"), ("lef", "the LEF check"))
+              if checks.get(name, {}).get("status") == "pass"]
+    if not passed:
+        fail(f"{run}/report.json passed no layout check")
+    return passed[0] if len(passed) == 1 else ", ".join(passed[:-1]) + " and " + passed[-1]
 
 
 def corner_of(where):
@@ -113,6 +128,10 @@ def block_views(cells):
     if not cells.exists():
         raise ValueError(f"{cells} is missing")
     text = cells.read_text(errors="replace")
+    if re.search(r"(?m)^\.subckt pinstack ", text):
+        if not re.search(r"(?m)^\* pinstack, extracted\b", text):
+            raise ValueError(f"{cells} holds a pinstack that is not an extraction")
+        return {"pinstack": "extracted"}
     views = {}
     for name in BLOCK_NAMES:
         if not re.search(rf"(?m)^\.subckt {name} ", text):
@@ -123,6 +142,8 @@ def block_views(cells):
 
 def views_sentence(views):
     """One sentence that says which blocks ran as extracted layouts and which as schematics."""
+    if views == {"pinstack": "extracted"}:
+        return "The IP is its assembled layout, extracted flat with the wiring between the blocks."
     drawn = [label for name, label in BLOCK_NAMES.items() if views[name] == "extracted"]
     plain = [label for name, label in BLOCK_NAMES.items() if views[name] != "extracted"]
     def join(names):
@@ -405,7 +426,8 @@ def main():
         names = [f"signoff/{name}.limits.toml", f"signoff/{name}.toml"]
         block_rows = rows([entry for entry in names if (ROOT / entry).exists()])
         block += (f"\n{words[0].upper() + words[1:]}, from the same run of `make signoff` on signoff/{name}.toml "
-                  f"(verdict {block_result}, with DRC and LVS):\n\n{results_table(values(run), block_rows)}\n")
+                  f"(verdict {block_result}, with {layout_checks(run)}):\n\n"
+                  f"{results_table(values(run), block_rows)}\n")
     block += "<!-- results end -->"
     text, count = re.subn(r"(?s)<!-- results begin -->.*<!-- results end -->", lambda _: block, text)
     if count != 1:

@@ -91,7 +91,7 @@ def read_run(runs, corner):
 
 
 def model_file(runs, corner):
-    found = sorted((runs / corner / "spec" / "model").glob("**/model_fit.json"))
+    found = sorted((runs / "model" / corner / "spec" / "model").glob("**/model_fit.json"))
     if not found:
         fail(
             f"no model_fit.json under the model bench's run at {corner}; "
@@ -235,7 +235,8 @@ The floor is what the same transient gives at the IM3 frequencies with the
 upper tone switched off, level by level. A level whose larger product lies
 within 10 dB of it is marked buried and kept in the table. The model columns
 are the Python model's prediction at the measured input power, fitted at the
-same corner in the same call.
+same corner from the blocks (the model bench of signoff/pinstack.toml, which
+`make twotone` runs beside the two-tone bench).
 
 The transient runs at a 5 ps step with reltol at 1e-5. We checked the numerics
 once at tt by rerunning the two-tone transient with other settings. Halving the

@@ -372,12 +372,25 @@ proc draw_arm {arm} {
         stack14 $xe $y
     }
 
-    # g1: Cc top plates, Cfb bottom plates, Rb and the M1 gates
+    # g1: Cfb bottom plates along the bottom edge, Cc top plates along the top edge,
+    # joined by a riser in the gap between the two arrays, Rb and the M1 gates
     rect m4 [expr {$xe - 0.25}] [expr {min($g1, $g1_lo)}] [expr {$xe + 0.25}] [expr {max($g1 + 0.25, $g1_hi)}]
     set cfb [mim_array core xcf_$arm [expr {$s * 199.52}] [expr {$array_bottom + 2 * 31.6}] 4 4 up]
-    set cc [mim_array core xcc_$arm [expr {$s * 350.09}] [expr {$array_bottom + 2.5 * 31.6}] 5 5 down]
-    set far [expr {$s > 0 ? [lindex $cc 1] : [lindex $cc 0]}]
-    rect m4 [expr {$xe - $s * 0.25}] $g1_lo $far $g1_hi
+    set cc [mim_array core xcc_$arm [expr {$s * 350.09}] [expr {$array_bottom + 2.5 * 31.6}] 5 5 up]
+    set cfb_far [expr {$s > 0 ? [lindex $cfb 1] : [lindex $cfb 0]}]
+    set cc_near [expr {$s > 0 ? [lindex $cc 0] : [lindex $cc 1]}]
+    set cc_top [lindex $cc 2]
+    # the riser keeps clear of the Cfb's top-plate strip, which runs to the array's edge
+    set riser [expr {$cfb_far + $s * 0.4}]
+    rect m4 [expr {$xe - $s * 0.25}] $g1_lo [expr {$riser + $s * 2.0}] $g1_hi
+    rect m4 $riser $g1_lo [expr {$riser + $s * 2.0}] [expr {$cc_top + 3.0}]
+    rect m4 $riser [expr {$cc_top + 0.4}] $cc_near [expr {$cc_top + 3.0}]
+
+    # Cc bottom plates, the arm input, along the bottom edge toward the pre-driver
+    lassign $cc cc_left cc_right
+    rect m4 $cc_left $g1_lo $cc_right $g1_hi
+    rect m5 $cc_left $g1_lo $cc_right $g1_hi
+    rect via4 [expr {$cc_left + 0.3}] [expr {$g1_lo + 0.5}] [expr {$cc_right - 0.3}] [expr {$g1_hi - 0.5}]
 
     # Rb from vb1 to g1
     set rb_term [terminal $r_bias_len]
@@ -421,12 +434,27 @@ proc draw_arm {arm} {
     rect m4 $near [expr {$fb_top + 0.4}] [expr {$s * 102.0}] [expr {$fb_top + 3.0}]
     label_at xarm${arm}_feedback m4 [expr {$s * 104.0}] [expr {$fb_top + 0.4}] [expr {$s * 106.0}] [expr {$fb_top + 3.0}]
 
-    set top [lindex $cc 2]
-    set x [expr {([lindex $cc 0] + [lindex $cc 1]) / 2.0}]
-    port_at in$arm m4 [expr {$x - 1.0}] [expr {$top + 0.4}] [expr {$x + 1.0}] [expr {$top + 3.0}]
+    set x [expr {($cc_left + $cc_right) / 2.0}]
+    port_at in$arm m5 [expr {$x - 1.0}] $g1_lo [expr {$x + 1.0}] $g1_hi
 }
 draw_arm p
 draw_arm n
+
+# Outputs up the middle to the top edge, from their buses' own metal5, under the
+# gate-bias lines on metal4. A riser over Rf and its feedback node put 5 fF across
+# Rf, which took 2 % off the upper band edge.
+set core_top 171.0
+set riser_x {A {-66.0 -60.0} B {60.0 66.0}}
+foreach arm {A B} {
+    lassign [dict get $out_bus $arm] ya yb
+    lassign [dict get $riser_x $arm] xa xb
+    rect m5 $xa $ya $xb 128.0
+    rect m4 $xa 122.0 $xb $core_top
+    rect m5 $xa 164.8 $xb $core_top
+    foreach {va vb} {122.0 128.0 164.8 171.0} {
+        rect via4 [expr {$xa + 0.3}] [expr {$va + 0.3}] [expr {$xb - 0.3}] [expr {$vb - 0.3}]
+    }
+}
 
 # vg2 up the left side to a metal5 line joining both R2, vg3 on a line joining both R3
 lassign $vg2_track ya yb
@@ -438,14 +466,18 @@ rect m5 -99.8 [expr {$r3_top - 0.8}] 99.8 [expr {$r3_top + 0.8}]
 # bias cell
 source layout/core_bias.tcl
 
-# bias cell below the n arm, its west pins facing the four drops. Each drop ends
-# at its pin's height and crosses to the pin on metal3, under the other drops.
+# bias cell in the lower right corner, below the n arm's Cc, so the pre-driver can sit
+# under the stacks with its outputs facing the Cc inputs. Its west pins face a
+# channel beside the pre-driver, and its east pins (iref, trim, vbn) lie on the
+# core's right edge.
 load core_bias
 select top cell
 lassign [box values] bx1 by1 bx2 by2
+set bias_w [expr {($bx2 - $bx1) / 200.0}]
 set bias_h [expr {($by2 - $by1) / 200.0}]
-set bias_x 100.0
-set bias_y [expr {-24.0 - $bias_h}]
+set bias_x [expr {432.14 - $bias_w}]
+set bias_top -60.0
+set bias_y [expr {$bias_top - $bias_h}]
 load core
 place_cell core_bias xbias $bias_x $bias_y
 proc bias_pin {name} {
@@ -463,13 +495,27 @@ proc bias_pin {name} {
     return [list [expr {$bias_x + $x1 / 200.0}] [expr {$bias_y + $y1 / 200.0}] \
                 [expr {$bias_x + $x2 / 200.0}] [expr {$bias_y + $y2 / 200.0}]]
 }
+# Each drop runs down on metal4 to its own metal3 track under the vss bus, along
+# the track to its turn, down on metal4 to its pin's height, and into the pin on
+# metal3, so metal4 only ever crosses metal3.
+set tracks {nrep -21.5 vb1 -23.0 nstack -24.5 vg2 -26.0 vdd -28.0}
+set turns {nrep 240.0 vb1 242.0 nstack 244.0 vg2 246.0 vss 252.0 vdd 256.0}
+proc via3_at {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
 dict for {net ytop} $drop_top {
     set x [dict get $drop_x $net]
+    set yt [dict get $tracks $net]
+    set xt [dict get $turns $net]
     lassign [bias_pin $net] px1 py1 px2 py2
     set y [expr {($py1 + $py2) / 2.0}]
-    rect m4 [expr {$x - 0.4}] [expr {$y - 0.25}] [expr {$x + 0.4}] $ytop
-    rect m3 [expr {$x - 0.4}] [expr {$y - 0.25}] [expr {$px1 - 0.4}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.4}] [expr {$yt - 0.4}] [expr {$x + 0.4}] $ytop
+    rect m3 [expr {$x - 0.4}] [expr {$yt - 0.4}] [expr {$xt + 0.4}] [expr {$yt + 0.4}]
+    via3_at $x $yt
+    via3_at $xt $yt
+    rect m4 [expr {$xt - 0.4}] [expr {$y - 0.25}] [expr {$xt + 0.4}] [expr {$yt + 0.4}]
+    rect m3 [expr {$xt - 0.4}] [expr {$y - 0.25}] [expr {$px1 - 0.4}] [expr {$y + 0.25}]
+    via3_at $xt $y
     rect via3 [expr {$px1 - 0.8}] [expr {$y - 0.16}] [expr {$px1 - 0.48}] [expr {$y + 0.16}]
     rect m4 [expr {$px1 - 0.85}] [expr {$y - 0.25}] [expr {$px1 + 0.5}] [expr {$y + 0.25}]
 }
@@ -477,6 +523,13 @@ dict for {net ytop} $drop_top {
 # supplies: vss on metal3 under everything, vdd on metal5, both down to the bias on metal5
 set vss_bus [list -20.0 -14.0]
 rect m3 -431.2 [lindex $vss_bus 0] 431.2 [lindex $vss_bus 1]
+
+# metal4 doubles the bus out to both edges, where the IP's vss rails take the
+# stacks' 40 mA, except where the bias drops cross it
+foreach {xa xb} {-431.2 -63.0 63.0 85.0 95.0 431.2} {
+    rect m4 $xa [lindex $vss_bus 0] $xb [lindex $vss_bus 1]
+    rect via3 [expr {$xa + 0.2}] [expr {[lindex $vss_bus 0] + 0.2}] [expr {$xb - 0.2}] [expr {[lindex $vss_bus 1] - 0.2}]
+}
 rect m3 [expr {-$row_end - 2}] [lindex $vss_bus 0] [expr {$row_end + 2}] -5.5
 set plate [expr {$row_end + 2}]
 rect m4 -$plate -19.6 $plate -5.9
@@ -491,28 +544,32 @@ foreach {arm xa xb} {A -88.0 78.0 B -39.0 88.0} {
     rect m5 $xa $ya $xb $yb
     rect via4 [expr {$xa + 0.3}] [expr {$ya + 0.3}] [expr {$xb - 0.3}] [expr {$yb - 0.3}]
 }
-foreach {net x} {vdd 92.5 vss 95.8} {
+
+# vdd from the strap down to its track, which runs on to the core's right edge
+# where the IP's supply joins it; vss straight down from the bus
+set yt [dict get $tracks vdd]
+rect m5 91.7 [expr {$yt - 1.0}] 93.3 [lindex $vdd_strap 1]
+via45 92.5 $yt
+rect m3 91.7 [expr {$yt - 1.0}] 432.14 [expr {$yt + 1.0}]
+rect via3 91.9 [expr {$yt - 0.6}] 93.1 [expr {$yt + 0.6}]
+set ys [expr {([lindex $vss_bus 0] + [lindex $vss_bus 1]) / 2.0}]
+foreach {net ya yb} [list vdd [expr {$yt - 1.0}] [expr {$yt + 1.0}] vss [expr {$ys - 2.0}] [expr {$ys + 2.0}]] {
+    set xt [dict get $turns $net]
     lassign [bias_pin $net] px1 py1 px2 py2
-    set y [expr {($py1 + $py2) / 2.0}]
-    via45 $x $y
-    rect m4 $x $py1 [expr {$px1 + 0.5}] $py2
+    rect m4 [expr {$xt - 0.8}] $py1 [expr {$xt + 0.8}] $yb
+    rect via3 [expr {$xt - 0.6}] [expr {$ya + 0.2}] [expr {$xt + 0.6}] [expr {$yb - 0.2}]
+    rect m4 $xt $py1 [expr {$px1 + 0.5}] $py2
 }
-rect m5 91.7 [expr {[lindex [bias_pin vdd] 1] - 0.3}] 93.3 [lindex $vdd_strap 1]
-set y [expr {([lindex $vss_bus 0] + [lindex $vss_bus 1]) / 2.0}]
-rect m3 95.0 [expr {$y - 0.8}] 96.6 [expr {$y + 0.8}]
-rect via3 95.4 [expr {$y - 0.4}] 96.2 [expr {$y + 0.4}]
-via45 95.8 $y
-rect m5 95.0 [expr {[lindex [bias_pin vss] 1] - 0.3}] 96.6 [expr {$y + 0.8}]
 
 # ports and probed nets
 port_at vdd m5 -20.0 [lindex $vdd_strap 0] -10.0 [lindex $vdd_strap 1]
 port_at vss m5 -20.0 -19.6 -10.0 -5.9
 port_at vg2 m5 -5.0 [expr {$r2_top - 0.8}] 5.0 [expr {$r2_top + 0.8}]
 port_at vg3 m5 -5.0 [expr {$r3_top - 0.8}] 5.0 [expr {$r3_top + 0.8}]
-lassign [dict get $out_bus A] ya yb
-port_at outp m4 -100.0 $ya -98.0 $yb
-lassign [dict get $out_bus B] ya yb
-port_at outn m4 98.0 $ya 100.0 $yb
+foreach {name arm} {outp A outn B} {
+    lassign [dict get $riser_x $arm] xa xb
+    port_at $name m5 $xa [expr {$core_top - 2.0}] $xb $core_top
+}
 foreach name {iref trim3 trim2 trim1 trim0 vbn} {
     lassign [bias_pin $name] x1 y1 x2 y2
     rect m4 $x1 $y1 $x2 $y2

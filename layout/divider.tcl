@@ -151,12 +151,24 @@ foreach {net name} {vg3 xc3 vg2 xc2 vcm xcc} {
     incr index
 }
 
-# tap cap bottom plates to vss
+# vg3 and vg2 leave on metal5 over their own caps to the top edge, where the IP
+# takes them to the core
+set exits {vg3 60.0 vg2 200.0}
+foreach {net x} $exits {
+    via45 $x $bar_mid
+    rect m5 [expr {$x - 0.8}] $bar_mid [expr {$x + 0.8}] $block_top
+}
+
+# tap cap bottom plates to vss, the metal5 strip broken where the taps leave
 set tap_right [expr {3 * $tap_pitch - 1.2}]
 set vss_bar [list [expr {$upper + 0.4}] [expr {$upper + 3.0}]]
 rect m4 0 [lindex $vss_bar 0] $tap_right [lindex $vss_bar 1]
-rect via4 0.3 [expr {[lindex $vss_bar 0] + 0.3}] [expr {$tap_right - 0.3}] [expr {[lindex $vss_bar 1] - 0.3}]
-rect m5 0 [expr {$block_top - 9.0}] $tap_right $block_top
+set pieces [list 0 [expr {[lindex $exits 1] - 3.5}] [expr {[lindex $exits 1] + 3.5}] \
+    [expr {[lindex $exits 3] - 3.5}] [expr {[lindex $exits 3] + 3.5}] $tap_right]
+foreach {xa xb} $pieces {
+    rect via4 [expr {$xa + 0.3}] [expr {[lindex $vss_bar 0] + 0.3}] [expr {$xb - 0.3}] [expr {[lindex $vss_bar 1] - 0.3}]
+    rect m5 $xa [expr {$block_top - 9.0}] $xb $block_top
+}
 
 # decap, 11 x 5 units
 lassign [mim_array divider xcd $mid_x $decap_y 11 5 up] decap_left decap_right decap_upper

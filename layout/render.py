@@ -1,5 +1,5 @@
 # Picture of a drawn block for doc/, written by make layout-png:
-# klayout -zz -r layout/render.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png [-rd width=1600]
+# klayout -zz -r layout/render.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png [-rd width=1600] [-rd pins=1]
 
 import pya
 
@@ -42,6 +42,57 @@ while not layers.at_end():
         props.visible = False
     view.set_layer_properties(layers, props)
     layers.next()
+
+# pin names, for the IP's pin map: each label of the top cell that sits on a pin
+# shape is written again inside the cell's edge, in capitals, on a layer of its own
+if int(globals().get("pins", 0)):
+    layout = view.active_cellview().layout()
+    top = view.active_cellview().cell
+    edges = top.bbox()
+    names_layer = layout.layer(255, 0)
+    placed = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 5:
+            continue
+        pins = pya.Region(top.shapes(layout.layer(info.layer, 16)))
+        for shape in top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            spot = shape.text.trans.disp
+            name = shape.text.string.upper()
+            if not pins.interacting(pya.Region(pya.Box(spot, spot).enlarged(1, 1))).count() or \
+                    (name, spot.x, spot.y) in placed:
+                continue
+            placed.add((name, spot.x, spot.y))
+            inset = int(12 / layout.dbu)
+            gaps = {"left": spot.x - edges.left, "right": edges.right - spot.x,
+                    "bottom": spot.y - edges.bottom, "top": edges.top - spot.y}
+            side = min(gaps, key=gaps.get)
+            text = pya.Text(name, spot.x, spot.y)
+            if side == "left":
+                text.x, text.halign, text.valign = edges.left + 2 * inset, pya.Text.HAlignLeft, pya.Text.VAlignCenter
+                text.y = spot.y - 3 * inset
+            elif side == "right":
+                text.x, text.halign, text.valign = edges.right - inset, pya.Text.HAlignRight, pya.Text.VAlignCenter
+                text.y = spot.y if name.startswith(("I", "T")) else spot.y - 3 * inset
+            elif side == "bottom":
+                text.y, text.halign, text.valign = edges.bottom + inset, pya.Text.HAlignCenter, pya.Text.VAlignBottom
+            else:
+                text.y, text.halign, text.valign = edges.top - inset, pya.Text.HAlignCenter, pya.Text.VAlignTop
+            top.shapes(names_layer).insert(text)
+    view.add_missing_layers()
+    layers = view.begin_layers()
+    while not layers.at_end():
+        props = layers.current()
+        if (props.source_layer, props.source_datatype) == (255, 0):
+            props.frame_color = 0x000000
+            props.visible = True
+            view.set_layer_properties(layers, props)
+        layers.next()
+    view.set_config("text-visible", "true")
+    view.set_config("text-color", "#000000")
+    view.set_config("default-text-size", str(float(globals().get("text_size", 14))))
 
 box = view.active_cellview().cell.dbbox().enlarged(10, 10)
 view.zoom_box(box)

@@ -138,9 +138,17 @@ def read_devices(path):
     return devices
 
 
+def flat_name(name):
+    """A probe's name once the cell under test is one flat extraction: xdut.xcore.n1p is xdut.xcore_n1p."""
+    head, _, rest = name.partition(".")
+    return f"{head}.{rest.replace('.', '_')}" if rest else name
+
+
 def node_voltage(vectors, name, path, length):
     if name == "0":
         return np.zeros(length)
+    if name not in vectors and flat_name(name) in vectors:
+        name = flat_name(name)
     return real_vector(vectors, name, path)
 
 

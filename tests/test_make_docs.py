@@ -59,6 +59,16 @@ def test_block_views_missing_file_or_block_fails(tmp_path):
         make_docs.block_views(path)
 
 
+def test_block_views_of_the_assembled_ip(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* pinstack, extracted by the project\n.subckt pinstack a b\n.ends pinstack\n")
+    assert make_docs.block_views(path) == {"pinstack": "extracted"}
+    assert make_docs.views_sentence({"pinstack": "extracted"}).startswith("The IP is its assembled layout")
+    path.write_text(".subckt pinstack a b\nxcore a b core\n.ends pinstack\n")
+    with pytest.raises(ValueError):
+        make_docs.block_views(path)
+
+
 def test_views_sentence():
     every = {"core": "extracted", "predriver": "extracted", "divider": "extracted"}
     assert make_docs.views_sentence(every) == \
@@ -66,3 +76,20 @@ def test_views_sentence():
     mixed = {"core": "extracted", "predriver": "schematic", "divider": "schematic"}
     assert make_docs.views_sentence(mixed) == \
         "The core is its extracted layout, and the pre-driver and the divider are schematics."
+
+
+def test_layout_checks_in_words(tmp_path):
+    (tmp_path / "report.json").write_text(
+        '{"checks": {"drc": {"status": "pass"}, "lvs": {"status": "pass"}, "lef": {"status": "pass"}}}')
+    assert make_docs.layout_checks(tmp_path) == "DRC, LVS and the LEF check"
+    (tmp_path / "report.json").write_text(
+        '{"checks": {"drc": {"status": "pass"}, "lvs": {"status": "pass"}, "lef": {"status": "n/a"}}}')
+    assert make_docs.layout_checks(tmp_path) == "DRC and LVS"
+
+
+def test_layout_checks_without_a_report_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        make_docs.layout_checks(tmp_path)
+    (tmp_path / "report.json").write_text('{"checks": {"drc": {"status": "fail"}}}')
+    with pytest.raises(SystemExit):
+        make_docs.layout_checks(tmp_path)

@@ -237,6 +237,33 @@ def test_stress_device_missing_from_record(tmp_path, monkeypatch, capsys):
     fails(argv, tmp_path, monkeypatch, capsys, "no column 'vg3'")
 
 
+def test_flat_names_of_an_extracted_cell():
+    assert post.flat_name("xdut.xcore.n1p") == "xdut.xcore_n1p"
+    assert post.flat_name("xdut.vg2") == "xdut.vg2"
+    assert post.flat_name("outp") == "outp"
+
+
+def test_peaks_read_the_flat_names_of_an_extracted_cell(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 10e-9, 201)
+    drain = 1.0 + 0.3 * np.sin(2 * np.pi * 1e9 * time)
+    nodes = {"xdut.xcore_n1p": drain, "xdut.xcore_g1p": np.full_like(time, 0.7)}
+    write_wrdata(tmp_path / "powerup.txt", ["time"] + list(nodes), [time] + list(nodes.values()))
+    (tmp_path / "devices.txt").write_text("m1p xdut.xcore.n1p xdut.xcore.g1p 0 0\n")
+    argv = ["peaks", "--file", "powerup.txt", "--devices", str(tmp_path / "devices.txt")]
+    code, figures, _ = run(argv, tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["vds_peak_v"] == pytest.approx(1.3, abs=2e-3)
+    assert figures["vdg_peak_v"] == pytest.approx(0.6, abs=2e-3)
+
+
+def test_peaks_without_either_name(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 10e-9, 201)
+    write_wrdata(tmp_path / "powerup.txt", ["time", "xdut.xcore_g1p"], [time, np.full_like(time, 0.7)])
+    (tmp_path / "devices.txt").write_text("m1p xdut.xcore.n1p xdut.xcore.g1p 0 0\n")
+    argv = ["peaks", "--file", "powerup.txt", "--devices", str(tmp_path / "devices.txt")]
+    fails(argv, tmp_path, monkeypatch, capsys, "no column 'xdut.xcore.n1p'")
+
+
 def test_stress_options_must_pair(monkeypatch, capsys):
     argv = ["stress", "--devices", "tests/cases/stress_devices.txt", "--file", "a.txt", "--file", "b.txt"]
     argv += sweep_options(1e9, 10, 6, 4, 1e-9)

@@ -266,6 +266,20 @@ def test_missing_model_file_fails(tmp_path):
         generator.model_file(tmp_path, "tt")
 
 
+def test_model_file_is_the_block_fit_beside_the_run(tmp_path):
+    generator = load_generator()
+    write_run(tmp_path, "tt", POST_LINES)
+    beside = tmp_path / "tt" / "spec" / "model" / "tt"
+    beside.mkdir(parents=True)
+    (beside / "model_fit.json").write_text("{}")
+    with pytest.raises(SystemExit):
+        generator.model_file(tmp_path, "tt")
+    fitted = tmp_path / "model" / "tt" / "spec" / "model" / "tt"
+    fitted.mkdir(parents=True)
+    (fitted / "model_fit.json").write_text("{}")
+    assert generator.model_file(tmp_path, "tt") == fitted / "model_fit.json"
+
+
 def test_section_states_the_distance_from_compression(tmp_path):
     generator = load_generator()
     write_run(tmp_path, "tt", POST_LINES)
