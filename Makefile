@@ -157,11 +157,12 @@ antenna: $(ANTENNA_CELLS:%=build/layout/%.gds)
 	  echo "antenna $$cell:"; $(PYTHON) layout/antenna.py build/antenna/$$cell.log || status=1; \
 	done; exit $$status
 
-layout-png: $(BLOCKS:%=build/layout/%.gds)
-	for block in $(BLOCKS); do \
-	  width=800; [ $$block = core ] && width=1600; \
-	  klayout -zz -r layout/render.py -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png \
-	    -rd width=$$width || exit 1; \
+layout-png: $(CELLS:%=build/layout/%.gds)
+	for cell in $(CELLS); do \
+	  width=800; [ $$cell = core ] && width=1600; pins=0; \
+	  [ $$cell = pinstack ] && { width=1600; pins=1; }; \
+	  klayout -zz -r layout/render.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png \
+	    -rd width=$$width -rd pins=$$pins || exit 1; \
 	done
 
 clean:

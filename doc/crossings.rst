@@ -10,7 +10,7 @@ ranges, where process, temperature, supply and the passives pull against each
 other. Each block's shortest bench, the core's own stress bench (the core
 alone, driven through the pre-driver's output resistance) and the whole-driver
 benches ac, sp, p1db, stress, iq, noise and loop were run once at each
-crossing, outside CI, on the configuration in benches/crossings.toml. These figures come from the `make crossings` run of signoff 1.6c on benches/crossings.toml, finished 2026-12-21 03:49 UTC.
+crossing, outside CI, on the configuration in benches/crossings.toml. These figures come from the `make crossings` run of signoff 1.6c on benches/crossings.toml, finished 2026-12-21 07:09 UTC.
 The core, the pre-driver and the divider are their extracted layouts. Mismatch was not sampled. Every corner's run finished with exit status 0.
 
 Corners
@@ -76,66 +76,66 @@ nf_ff_hot) are left out.
      - fs_cold_hv
    * - gain
      - ≥ 12 dB
-     - 24.32
+     - 24.33
      - 18.63
      - 18.87
-     - 25.44
+     - 25.45
      - 20.13
      - 23.72
    * - f_high
      - ≥ 1.2 GHz
-     - 2.864
-     - 2.891
-     - 3.124
-     - 3.209
-     - 2.773
-     - 3.213
+     - 2.854
+     - 2.878
+     - 3.109
+     - 3.196
+     - 2.762
+     - 3.199
    * - f_low
      - ≤ 50 MHz
      - 21.72
-     - 26.76
-     - 25.98
+     - 26.75
+     - 25.97
      - 24.56
      - 23.2
      - 26.41
    * - op1db
      - ≥ 8 dBm
-     - 14.79
+     - 14.78
      - 12.23
-     - 12.92
-     - 13.81
+     - 12.91
+     - 13.8
      - 13.65
      - 14.53
    * - k
      - ≥ 1
-     - 2.035
-     - 5.491
-     - 3.923
-     - 2.393
-     - 3.542
-     - 2.694
+     - 2.043
+     - 5.511
+     - 3.94
+     - 2.401
+     - 3.556
+     - 2.704
    * - mu
      - ≥ 1
-     - 1.031
-     - 1.046
-     - 1.04
-     - 1.035
-     - 1.035
-     - 1.039
+     - 1.029
+     - 1.043
+     - 1.037
+     - 1.032
+     - 1.032
+     - 1.036
    * - bias_loop
      - ≥ 45 deg
-     - 80
-     - 84.62
-     - 84.52
-     - 78.07
-     - 82.08
-     - 80.54
+     - 79.85
+     - 84.51
+     - 84.42
+     - 77.92
+     - 81.96
+     - 80.4
    * - stress_vds
      - ≤ 1.8 V
      - 1.715
      - 1.605
      - 1.646
-     - 1.579
+     - 1.576
      - 1.634
      - 1.679
    * - stress_vgs
@@ -148,28 +148,28 @@ nf_ff_hot) are left out.
      - 1.219
    * - stress_vdg
      - ≤ 1.8 V
-     - 0.9489
+     - 0.9488
      - 1.045
      - 0.8459
      - 0.9995
      - 1.048
-     - 0.952
+     - 0.9519
    * - iq_trimmed
      - ≤ 5 %
      - 0.7605
      - 0.1124
      - 0.4105
-     - 0.9872
+     - 0.9873
      - 0.8108
      - 0.3582
    * - nf
      - ≤ 8 dB
-     - 4.563
+     - 4.564
      - 7.58
-     - 7.782
+     - 7.783
      - 4.426
-     - 7.046
-     - 4.876
+     - 7.047
+     - 4.877
    * - stress_vbs
      - ≤ 1.95 V
      - 1.501
@@ -188,12 +188,12 @@ nf_ff_hot) are left out.
      - 0.4686
    * - p1db_start
      - ≤ 1 %
-     - 0.1498
-     - 0.02562
-     - 0.04057
-     - 0.125
-     - 0.06807
-     - 0.1186
+     - 0.1502
+     - 0.0257
+     - 0.04065
+     - 0.1254
+     - 0.06822
+     - 0.1189
    * - stress_trimmed
      - ≤ 5 %
      - 0.8442
@@ -204,12 +204,12 @@ nf_ff_hot) are left out.
      - 0.4686
    * - k_package
      - ≥ 1
-     - 2.035
-     - 5.491
-     - 3.923
-     - 2.393
-     - 3.542
-     - 2.694
+     - 2.043
+     - 5.511
+     - 3.94
+     - 2.401
+     - 3.556
+     - 2.704
    * - mu_package
      - ≥ 1
      - 1.006
@@ -220,12 +220,12 @@ nf_ff_hot) are left out.
      - 1.008
    * - flatness
      - ≤ 1 dB
-     - 0.3441
-     - 0.3102
-     - 0.2213
-     - 0.2582
-     - 0.3711
-     - 0.2243
+     - 0.3403
+     - 0.3084
+     - 0.2179
+     - 0.2545
+     - 0.3685
+     - 0.2206
    * - core_stress_vds
      - ≤ 1.8 V
      - 1.74
@@ -233,7 +233,7 @@ nf_ff_hot) are left out.
      - 1.722
      - 1.582
      - 1.718
-     - 1.771
+     - 1.77
 
 Misses
 ------
@@ -259,47 +259,47 @@ gain, is flat.
      - sf_hot_lv
      - fs_cold_hv
    * - Pre-driver gain into the core's input, 1 GHz (dB)
-     - 7.676
-     - 4.616
-     - 4.006
-     - 7.143
-     - 5.032
-     - 6.864
+     - 7.683
+     - 4.621
+     - 4.012
+     - 7.15
+     - 5.038
+     - 6.871
    * - Stack gain, core input to load, 1 GHz (dB)
-     - 16.65
-     - 14.02
+     - 16.64
+     - 14.01
      - 14.86
      - 18.3
      - 15.1
      - 16.85
    * - Stack upper band edge, core input to load (GHz)
-     - 5.746
-     - 5.429
-     - 5.192
-     - 6.155
-     - 5.685
-     - 5.587
+     - 5.615
+     - 5.321
+     - 5.09
+     - 6.004
+     - 5.555
+     - 5.462
    * - Swing share of M1 at compression, 1 GHz
      - 0.287
      - 0.3873
-     - 0.3562
-     - 0.2784
-     - 0.3435
-     - 0.298
+     - 0.3563
+     - 0.2709
+     - 0.3436
+     - 0.2981
    * - Swing share of M2 at compression, 1 GHz
      - 0.3183
      - 0.3675
-     - 0.3646
+     - 0.3647
      - 0.3286
-     - 0.3454
-     - 0.3329
+     - 0.3455
+     - 0.333
    * - Swing share of M3 at compression, 1 GHz
-     - 0.3948
+     - 0.3946
      - 0.2453
      - 0.2791
-     - 0.393
-     - 0.311
-     - 0.3691
+     - 0.4005
+     - 0.3109
+     - 0.369
    * - vg3 against VDD
      - 0.925
      - 0.925
@@ -322,33 +322,33 @@ gain, is flat.
      - 0.5749
      - 0.575
    * - vg3 settling to 1 % after the ramp (ns)
-     - 315.6
-     - 87.1
-     - 84.68
-     - 316.5
-     - 197.4
-     - 173.5
+     - 315.7
+     - 87.15
+     - 84.74
+     - 316.7
+     - 197.5
+     - 173.6
    * - vg2 settling to 1 % after the ramp (ns)
      - 1447
-     - 796.8
-     - 777.9
+     - 797
+     - 778.1
      - 1482
      - 1152
      - 1073
    * - vcm settling to 1 % after the ramp (ns)
      - 1494
-     - 829.4
-     - 809
+     - 829.6
+     - 809.1
      - 1531
      - 1193
      - 1112
    * - Replica bias loop phase margin (deg)
-     - 80
-     - 84.62
-     - 84.52
-     - 78.07
-     - 82.08
-     - 80.54
+     - 79.85
+     - 84.51
+     - 84.42
+     - 77.92
+     - 81.96
+     - 80.4
    * - Output-stage current at code 8 (mA)
      - 39.7
      - 39

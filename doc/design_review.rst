@@ -239,8 +239,8 @@ Review of the drawn core, the model and the datasheet
 The landed design was then read as netlists, layout scripts, extraction and
 waveforms, CI was rerun on a clean clone, and held-out runs were made on the
 extracted core. Every binding row held. D1 to D4 and D8 were fixed while the
-pre-driver and divider were drawn. D5 to D7 belong to the enable mode and D9 to
-the assembled IP, which are not built yet.
+pre-driver and divider were drawn, and D9 when the IP was assembled. D5 to D7
+belong to the enable mode, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +319,15 @@ the assembled IP, which are not built yet.
      - The assembled IP's wiring would be judged by one row that cannot fail,
        and the core's inputs face its output edge.
      - moderate to serious
-     - signoff/ip.toml with the tightest rows on the whole IP extracted flat,
-       and the pre-driver at the core's input edge.
-     - signoff/ip.toml, not built yet
+     - The core's Cc arrays take their inputs on their bottom edges, and the
+       pre-driver sits under the stacks with its outputs facing them, the pair
+       mirrored on metal5 along the channel between the two blocks.
+       signoff/ip.toml runs DRC, LVS, the LEF check and, on the IP extracted
+       flat, the tone gain at tt, stress at compression at tt and ss_cold, mu
+       with the package varied at tt and ss_hot, and the Rf loop at tt and
+       ff_cold. In the run of `make signoff` of 2026-12-21 07:02 UTC they gave
+       21.57 dB, 1.7147 V, 1.0060 and 78.60 degrees, against 21.59 dB,
+       1.7150 V, 1.0061 and 78.60 degrees on the blocks joined ideally in the
+       same run. A planted fault crosses the
+       pre-driver's outputs on their way to the core, and LVS catches it.
+     - signoff/ip.toml (spec, lvs, lef and faults checks)

@@ -4,7 +4,7 @@ Error budget
 .. This file is written by doc/make_docs.py from the figures of a whole signoff
    run. Edit the generator, not this file.
 
-The figures below come from the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-21 03:43 UTC (verdict PASS). Every bench runs on transistors, with
+The figures below come from the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-21 07:17 UTC (verdict PASS). Every bench runs on transistors, with
 the core, the pre-driver and the divider as their extracted layouts, joined by
 the ideal top level. The
 corners are tt (3.3 V, 27 C), ss_hot (3.135 V, 85 C), ss_cold (3.135 V, -40 C)
@@ -28,21 +28,21 @@ brackets, the range over its 20 mismatch samples.
      - ff_cold
    * - Gain at 1 GHz (dB)
      - 21.7 (21.6 to 21.7)
-     - 20.9 (20.9 to 20.9)
-     - 24.1 (24 to 24.1)
-     - 23.2 (23.1 to 23.3)
+     - 20.9 (20.9 to 21)
+     - 24.1 (24.1 to 24.1)
+     - 23.2 (23.2 to 23.3)
    * - Upper band edge (GHz)
-     - 2.94 (2.92 to 2.96)
-     - 2.46 (2.46 to 2.48)
-     - 2.83 (2.81 to 2.84)
-     - 4.02 (4.01 to 4.05)
+     - 2.93 (2.91 to 2.94)
+     - 2.46 (2.45 to 2.47)
+     - 2.82 (2.8 to 2.83)
+     - 4 (3.99 to 4.03)
    * - Lower band edge (MHz)
-     - 24.3 (24 to 24.5)
-     - 19.2 (19 to 19.4)
-     - 21.7 (21.4 to 21.9)
-     - 34.7 (34.4 to 34.9)
+     - 24.3 (24.1 to 24.4)
+     - 19.2 (19.1 to 19.4)
+     - 21.7 (21.6 to 21.9)
+     - 34.7 (34.5 to 34.9)
 
-The gain at 1 GHz spreads from 20.9 dB (ss_hot) to 24.1 dB (ss_cold) over the corners, while mismatch moves it by at most 0.098 dB from its corner's value. The upper band edge spreads from 2.46 GHz (ss_hot) to 4.02 GHz (ff_cold) over the corners, while mismatch moves it by at most 0.031 GHz from its corner's value. The lower band edge spreads from 19.2 MHz (ss_hot) to 34.7 MHz (ff_cold) over the corners, while mismatch moves it by at most 0.29 MHz from its corner's value. Process and temperature move the gain mostly through the
+The gain at 1 GHz spreads from 20.9 dB (ss_hot) to 24.1 dB (ss_cold) over the corners, while mismatch moves it by at most 0.065 dB from its corner's value. The upper band edge spreads from 2.46 GHz (ss_hot) to 4 GHz (ff_cold) over the corners, while mismatch moves it by at most 0.029 GHz from its corner's value. The lower band edge spreads from 19.2 MHz (ss_hot) to 34.7 MHz (ff_cold) over the corners, while mismatch moves it by at most 0.26 MHz from its corner's value. Process and temperature move the gain mostly through the
 transconductance of the pre-driver pair, which is highest when cold. Mismatch barely moves these figures, because every
 sample is trimmed to its own code before it is measured.
 
@@ -51,7 +51,7 @@ Crossings
 
 The crossings of the specification's ranges (doc/crossings.rst) widen these
 spreads. Over the locked corners and the crossings together the gain at 1 GHz
-runs from 18.63 dB (ff_hot_lv) to 25.44 dB (ff_high_rc), a spread
+runs from 18.63 dB (ff_hot_lv) to 25.45 dB (ff_high_rc), a spread
 of 6.8 dB, against 3.2 dB over the locked corners
 alone. The low end comes with low resistors, whose pre-driver loads give less
 gain, and heat. The high end comes with high resistors and cold, fast
@@ -76,35 +76,35 @@ come from `make schematic-figures`, which runs the same benches with signoff's
      - ss_cold
      - ff_cold
    * - Gain at 1 GHz (dB)
-     - 22.1 / 21.66
+     - 22.1 / 21.67
      - 21.45 / 20.9
      - 24.53 / 24.1
-     - 23.5 / 23.2
+     - 23.5 / 23.21
    * - Upper band edge (GHz)
-     - 5.469 / 2.939
-     - 4.56 / 2.464
-     - 5.153 / 2.829
-     - 7.589 / 4.023
+     - 5.469 / 2.927
+     - 4.56 / 2.456
+     - 5.153 / 2.82
+     - 7.589 / 4
    * - Lower band edge (MHz)
      - 25.45 / 24.28
      - 20.02 / 19.25
-     - 22.52 / 21.73
+     - 22.52 / 21.72
      - 36.52 / 34.66
    * - Output 1-dB compression (dBm)
-     - 14.37 / 14.07
+     - 14.37 / 14.06
      - 14.08 / 13.69
      - 14.93 / 14.65
-     - 13.21 / 13.06
+     - 13.21 / 13.05
    * - Smallest K
-     - 2.303 / 3.15
-     - 1.916 / 2.558
-     - 1.583 / 2.096
-     - 2.543 / 3.467
+     - 2.303 / 3.163
+     - 1.916 / 2.57
+     - 1.583 / 2.104
+     - 2.543 / 3.48
    * - Smallest mu
-     - 1.072 / 1.037
-     - 1.079 / 1.032
-     - 1.085 / 1.032
-     - 1.071 / 1.042
+     - 1.072 / 1.034
+     - 1.079 / 1.03
+     - 1.085 / 1.03
+     - 1.071 / 1.04
    * - Peak VDS at compression, 3.465 V (V)
      - 1.667 / 1.649
      - 1.659 / 1.649
@@ -112,7 +112,7 @@ come from `make schematic-figures`, which runs the same benches with signoff's
      - 1.612 / 1.594
    * - Noise figure (dB)
      - 5.92 / 6.071
-     - 6.532 / 6.718
+     - 6.532 / 6.719
      - 4.518 / 4.636
      - 5.172 / 5.294
 
@@ -144,20 +144,20 @@ parasitics costs what was not split further.
      - 5.153
      - 7.589
    * - core
-     - 3.306
-     - 2.790
-     - 3.193
-     - 4.482
+     - 3.288
+     - 2.777
+     - 3.178
+     - 4.445
    * - core and pre-driver
-     - 2.939
-     - 2.464
-     - 2.829
-     - 4.023
+     - 2.927
+     - 2.456
+     - 2.820
+     - 4.000
    * - all three blocks
-     - 2.939
-     - 2.464
-     - 2.829
-     - 4.023
+     - 2.927
+     - 2.456
+     - 2.820
+     - 4.000
 
 Quiescent current
 -----------------
@@ -179,43 +179,43 @@ power-up transient at code 8 and then at each code in turn. Errors are from
      - Worst after trim
    * - tt
      - -1.87 %
-     - -2.91 %
-     - 2.62 %
-     - -8.71 to +1.23 %
-     - 7.8 %
-     - 8 to 12
-     - 1.23 %
+     - -2.22 %
+     - 1.87 %
+     - -6.24 to +1.75 %
+     - 5.6 %
+     - 7 to 11
+     - 1.15 %
    * - ss_hot
      - -5.09 %
-     - -5.97 %
-     - 2.34 %
-     - -11.16 to -2.41 %
-     - 7.0 %
-     - 9 to 13
-     - 1.03 %
+     - -5.42 %
+     - 1.66 %
+     - -8.80 to -1.97 %
+     - 5.0 %
+     - 9 to 12
+     - 1.12 %
    * - ss_cold
      - -3.77 %
-     - -4.92 %
-     - 2.86 %
-     - -11.23 to -0.29 %
-     - 8.6 %
-     - 8 to 13
-     - 1.12 %
+     - -4.15 %
+     - 2.06 %
+     - -8.67 to +0.18 %
+     - 6.2 %
+     - 8 to 12
+     - 1.18 %
    * - ff_cold
      - +1.56 %
-     - +0.20 %
-     - 3.45 %
-     - -7.44 to +5.57 %
-     - 10.3 %
-     - 6 to 11
-     - 1.19 %
+     - +1.09 %
+     - 2.46 %
+     - -4.08 to +6.40 %
+     - 7.4 %
+     - 6 to 10
+     - 1.23 %
 
 What the trim must recover
 --------------------------
 
-Over every corner and sample the untrimmed current lies between -11.23 % and
-+5.57 % of 40 mA. The trim spans -20.0 % to +17.5 % of
-the mid-scale current in steps of 2.5 %, so it must reach -5.57 %
-to +11.23 %. That leaves 5.8 steps below and
-2.5 steps above the worst part. After the search every run lies
+Over every corner and sample the untrimmed current lies between -8.80 % and
++6.40 % of 40 mA. The trim spans -20.0 % to +17.5 % of
+the mid-scale current in steps of 2.5 %, so it must reach -6.40 %
+to +8.80 %. That leaves 5.4 steps below and
+3.5 steps above the worst part. After the search every run lies
 within 1.23 % of 40 mA.

@@ -390,11 +390,27 @@ to write every block's cells again, through paths that no longer held from the
 IP's folder, and wrote an empty GDS. layout/pinstack.tcl saves only its own top
 cell, and a fresh Magic writes the GDS from the saved cells, as for the blocks.
 
-Too few vias where the pre-driver's supply changes layer
---------------------------------------------------------
+Too few vias where the supply and output paths change layer
+-----------------------------------------------------------
 
-The pre-driver's 22.5 mA comes from the right vdd rail on metal5, drops to
-metal4 to pass under the right vss rail, and rises to the vdd rail again. The
-first drop was one column of four via4 cuts, 10 mA at the kit's 2.49 mA a cut,
-found when the paths were checked against the current-density rules by hand.
-The drop is now six columns (24 cuts, 60 mA).
+The paths were checked against the kit's current-density limits by hand, with
+the via counts read from the GDS, and two changes of layer were short of cuts.
+The pre-driver's 22.5 mA drops from metal5 to metal4 to pass under the right
+vss rail, and the first drop was one column of four via4 cuts, 10 mA at the
+kit's 2.49 mA a cut; it is now six columns (24 cuts, 60 mA). Each output's
+20.5 mA (about 23 mA at compression) changes layer twice to pass under the
+gate-bias lines, and each change was a 3 x 3 array, 22 mA; each is now 18 cuts
+(45 mA).
+
+Output risers over Rf took 2 % of the band
+------------------------------------------
+
+The first output risers climbed on metal5 straight over each arm's Rf and the
+metal4 column of its feedback node, to reach the core's top edge beside the
+arms. The ac bench on the three extracted blocks then gave 2.872 GHz at tt
+against 2.939 GHz before the IP was assembled. The core's extraction put 5.2 fF
+between each output and its feedback node, against 0.3 fF before, and the same
+run with only those capacitors taken out of the netlist gave 2.930 GHz. The
+capacitance across Rf lifts the feedback at high frequency. The risers now
+climb from the middle of the output buses, clear of Rf, and pass under the
+gate-bias lines on metal4, which gives 2.927 GHz.

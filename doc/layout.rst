@@ -1,30 +1,38 @@
-Drawn blocks
-============
+Drawn blocks and the assembled IP
+=================================
 
 Every block of the driver is drawn by its own Magic Tcl script from the kit's
 device generators, with every wire placed explicitly: layout/core.tcl draws the
 stacks and their arm passives and places the bias cell of layout/core_bias.tcl,
 layout/predriver.tcl draws the pre-driver and layout/divider.tcl the divider.
-The rectangles, via stacks and generator placements that they share are in
-layout/common.tcl. `make layout` runs each script in batch, writes
-build/layout/BLOCK.gds and the merged extraction that the benches simulate, and
+layout/pinstack.tcl places the three blocks as their scripts built them, wires
+them and puts the IP's pins on its edge. The rectangles, via stacks and
+generator placements that the scripts share are in layout/common.tcl. `make
+layout` runs each script in batch and writes build/layout/CELL.gds, the merged
+extraction that the benches simulate and the IP's LEF (layout/lef.tcl), and
 `make layout-png` draws the pictures below from the GDS. Nothing built is
 committed.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
+   * - Cell
      - Size (um)
      - Area (mm2)
      - Budget (mm2)
      - Wiring capacitance (pF)
      - Devices matched by LVS
+   * - IP (pinstack)
+     - 1375 x 520
+     - 0.715
+     - 1.0
+     - 30.3
+     - 116
    * - core
-     - 862 x 406
-     - 0.350
+     - 864.3 x 452.1
+     - 0.391
      - 0.35
-     - 15.4
+     - 15.6
      - 58
    * - pre-driver
      - 316 x 172
@@ -36,15 +44,174 @@ committed.
      - 395.5 x 342
      - 0.135
      - 0.15
-     - 9.88
+     - 9.90
      - 45
 
 Sizes and areas are as signoff's lvs check reports them, and the wiring
-capacitance is its pex figure, from the run of `make signoff` of 2026-12-21
-03:43 UTC. Each block has a configuration of its own (signoff/core.toml,
+capacitance is its pex figure, from the run of `make signoff` of 2026-12-21 07:02 UTC. Each
+block has a configuration of its own (signoff/core.toml,
 signoff/predriver.toml, signoff/divider.toml) with DRC, LVS and a row on the
-block alone, and signoff/pinstack.toml runs every row of the whole driver on the
-three extractions, joined by the ideal top level.
+block alone. signoff/pinstack.toml runs every row of the whole driver on the
+three extractions, joined by the ideal top level, and signoff/ip.toml runs DRC,
+LVS, the LEF check and the rows that the wiring between the blocks could break
+on the assembled IP, extracted flat. The core's bounding box grew from 0.350 to
+0.391 mm2 when the IP was assembled, because its bias cell moved down into the
+lower right corner to leave the middle of its lower edge to the pre-driver, and
+its outputs were brought up to its top edge. The pre-driver sits inside that
+bounding box, so the IP's area is the figure that counts.
+
+The assembled IP
+----------------
+
+.. image:: pinstack_layout.png
+   :width: 100%
+
+Floorplan and pins
+~~~~~~~~~~~~~~~~~~
+
+The core sits in the middle with its outputs on the top edge. Its Cc arrays
+take their inputs on their bottom edges, so the pre-driver sits under the
+stacks on the core's axis, with its two outputs on its top edge facing them.
+The divider and its decap sit on the left, and the bias cell fills the core's
+lower right corner, so the reference and trim pins leave on the right edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Width (um)
+   * - OUTP, OUTN
+     - top, 126 um apart
+     - metal5
+     - 6
+   * - INP, INN
+     - bottom, 196 um apart, under the pre-driver's inputs
+     - metal4
+     - 4
+   * - IREF, TRIM3 to TRIM0
+     - right, on the bias cell's east pins
+     - metal4
+     - 1
+   * - VSS
+     - left and right, the inner rail of each side
+     - metal5
+     - 15
+   * - VDD
+     - left and right, the outer rail of each side
+     - metal5
+     - 15
+
+The two rails of each side run the IP's full height. The inner vss rails are
+joined by a metal5 strap along the bottom edge and the outer vdd rails by a
+second strap below it, so either side can supply the IP. The inputs, the
+reference and the trim pins cross under the rails and straps on metal4. The
+LEF abstract (build/layout/pinstack.lef, written by Magic from the drawn cell)
+gives every pin on its metal and hides the rest of the cell under
+obstructions, and signoff's LEF check holds it to the layout.
+
+Wiring between the blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pre-driver's outputs reach the core's inputs as a mirrored pair on
+metal5, 4 um wide. Each rises 13 um from the pre-driver's top edge, runs
+346 um along the channel between the pre-driver and the core, and rises
+39 um into the middle of its Cc input strip, which is metal4 and metal5 along
+the Cc array's bottom edge. The Cc arrays are 700 um apart, centre to centre,
+so the pair cannot be shorter without moving them, but it stays away from the
+outputs, which leave on the opposite edge, and both runs are exact mirror
+images. In the IP's extraction drivep carries 2681 fF and driven 2695 fF,
+against 2638 and 2645 fF for the same nets in the pre-driver's and the core's
+own extractions, so the pair adds 43 and 50 fF.
+
+vg3 and vg2 leave the divider on metal5 at its top edge, through breaks in
+its vss strip, and run along the IP's top edge to the core's gate-bias lines,
+vg2 dropping to metal4 to pass under vg3. vcm leaves the divider's tap bar on
+metal4 under its vss column, runs down the gap beside the core and under the
+core's left half into the pre-driver's left edge. vbn leaves the bias
+cell's east edge and runs under the bias cell and the pre-driver on metal3 to
+the pre-driver's left edge. vcm and vbn enter the pre-driver on metal5 over
+its vdd bus, as inside the block.
+
+Current density
+~~~~~~~~~~~~~~~
+
+The limits are those of the SKY130 technology LEF that the kit ships with its
+high-density standard cells (the layer sections' DCCURRENTDENSITY and
+ACCURRENTDENSITY entries, at a junction temperature of 90 C): 6.8 mA per um of
+width on metal3 and metal4 and 10.17 mA per um on metal5 for the average
+current, 14.9 and 22.34 mA per um for the RMS current, and 0.48 mA for each
+via3 cut and 2.49 mA for each via4 cut. The currents are the supply bench's
+idle currents (benches/supply.sp in signoff/ip.toml, signoff sim at the four
+corners, 2026-12-21 07:08 UTC): the VDD pins carry at most 24.3 mA, the outputs
+40.4 mA together (20.5 mA each, 0.4 mA of it in the termination through the
+choke's 1 ohm), and the VSS pins at most 64.5 mA. At compression the
+output stage draws about 5 mA more. The via counts are read from the GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Current (mA)
+     - Drawn
+     - Limit (mA)
+   * - VSS rail, one side taking all
+     - 64.5
+     - metal5, 15 um
+     - 153
+   * - VDD rail, one side taking all
+     - 24.3
+     - metal5, 15 um
+     - 153
+   * - vss strap along the bottom
+     - 64.5
+     - metal5, 10 um
+     - 102
+   * - vdd strap along the bottom
+     - 24.3
+     - metal5, 12 um
+     - 122
+   * - core's vss bus, stacks to either rail
+     - 40.4
+     - metal3 and metal4, 6 um each
+     - 81.6
+   * - core's vss bus where the bias drops cross it
+     - 40.4
+     - metal3, 12 um
+     - 81.6
+   * - core's vss bus into the right rail
+     - 40.4
+     - 504 via3 and 27 via4 cuts
+     - 67 (via4)
+   * - core's vss bus into the divider's vss column
+     - 40.4
+     - metal3, 12 um; 1044 via3 and 63 via4 cuts
+     - 81.6 (metal3)
+   * - pre-driver vss to the strap
+     - 22.5
+     - metal5, 16 um
+     - 163
+   * - pre-driver vdd feed
+     - 22.5
+     - metal5, 7 um; metal4 under the vss rail, 7 um; 24 via4 cuts at each change
+     - 48 (metal4)
+   * - core's vdd track to the bias cell
+     - under 2
+     - metal3, 2 um
+     - 13.6
+   * - OUTP, OUTN, each
+     - 20.5
+     - metal5 and metal4, 6 um; 18 via4 cuts at each change
+     - 40.8 (metal4)
+
+Each vss row assumes that the whole current leaves by one side, although
+both sides share it. The outputs are the tightest case: each arm's 20.5 mA
+(about 23 mA at compression) is half of what its 6 um of metal4 under the
+gate-bias lines may carry, and its RMS current at compression (about 27 mA) is
+a fifth of metal4's RMS limit. The first output risers had one 3 x 3 array of
+via4 cuts at each change of layer, 22 mA, which the hand check above found;
+they now have 18 cuts.
 
 Core
 ----
@@ -55,19 +222,30 @@ Core
 Floorplan
 ~~~~~~~~~
 
-The core is 862 x 406 um (0.350 mm2, as signoff's lvs check reports it). The
-stacks sit in the middle with their outputs at the top. Each arm's Cc (5 x 5
-units) and Cfb (4 x 4 units) arrays lie to its own side, arm p on the left and
-arm n mirrored on the right, so the two arms see the same wiring. The bias cell
-sits below the n arm with its stack-facing pins on its west edge, which leaves
-the lower left of the bounding box empty. Grouping those pins near the top of
-that edge would let the cell sit closer to the stacks.
+The stacks sit in the middle with their outputs at the top. Each arm's Cc
+(5 x 5 units) and Cfb (4 x 4 units) arrays lie to its own side, arm p on the
+left and arm n mirrored on the right, so the two arms see the same wiring. The
+Cc arrays take their inputs (the bottom plates) along their bottom edges,
+toward the pre-driver, and their top plates along their top edges, where a
+metal4 riser in the gap between the Cfb and Cc arrays brings g1 up from the
+Cfb's bottom edge. The outputs rise from their buses up the middle of the core
+to its top edge, on metal5 and on metal4 under the gate-bias lines.
 
-Supplies and outputs carry the 40 mA on metal4 and metal5. The current
-densities were sized by hand and no tool has checked them.
+Turning the Cc arrays and bringing the outputs up cost 0.4 % of the upper band
+edge at tt (2.939 to 2.927 GHz, signoff sim of the ac bench on the three
+extracted blocks). The first output risers ran over Rf and its feedback node
+and put 5 fF across Rf, which alone took 2 % off the edge (2.872 GHz), so the
+risers were moved to the middle.
 
-The core's inputs leave on the top strips of its Cc arrays, the edge that faces
-the outputs, and its bias pins sit on the bias cell's west edge.
+The bias cell sits in the lower right corner under the n arm's Cc, its east
+pins on the core's right edge. Its west pins face a channel beside the
+pre-driver: each bias net drops from the replica on metal4 to its own metal3
+track under the vss bus, runs along it to the channel, and goes down on metal4
+to its pin, so metal4 only crosses metal3. The vdd track runs on to the core's
+right edge, where the IP's vdd rail joins it.
+
+The vss bus under the arrays is metal3 and metal4, 6 um each, out to both of
+the core's edges, where the IP's vss rails take the stacks' current.
 
 Matching
 ~~~~~~~~

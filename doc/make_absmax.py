@@ -6,6 +6,7 @@ import json
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from make_docs import block_views
@@ -130,6 +131,17 @@ def worst(entries):
     return {"corner": corner, "level_dbm": lowest, "reached": True}
 
 
+def swept_configuration(path=ROOT / "benches" / "absmax.toml"):
+    """The sign-off configuration that the sweep's own configuration includes."""
+    try:
+        include = tomllib.loads(Path(path).read_text()).get("include")
+    except (OSError, tomllib.TOMLDecodeError) as problem:
+        fail(f"cannot read {path}: {problem}")
+    if not isinstance(include, str):
+        fail(f"{path} includes no single configuration")
+    return include
+
+
 def signoff_version():
     result = subprocess.run(["signoff", "--version"], capture_output=True, text=True)
     words = result.stdout.split()
@@ -152,6 +164,7 @@ def main():
     record = {
         "run": f"{finished:%Y-%m-%dT%H:%M:%SZ}",
         "signoff": signoff_version(),
+        "config": swept_configuration(),
         "vdd": VDD,
         "corners": corners,
         "worst": {key: worst({corner: corners[corner][key] for corner in CORNERS}) for key in FREQUENCIES},

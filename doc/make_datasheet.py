@@ -4,6 +4,7 @@
 import argparse
 import csv
 import datetime
+import hashlib
 import json
 import math
 import re
@@ -35,11 +36,16 @@ from pinstack.post import read_sweep, read_wrdata  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "pinstack"
 CORE_RUN = ROOT / "build" / "signoff" / "core"
+IP_RUN = ROOT / "build" / "signoff" / "ip"
 ABSMAX = ROOT / "build" / "absmax" / "absmax.json"
 CONFIG = "signoff/pinstack.toml"
 CORE_CONFIG = "signoff/core.toml"
+IP_CONFIG = "signoff/ip.toml"
+IP_CELL = "pinstack"
+IP_SOURCE = "assembled IP extracted flat"
 BLOCKS = [("C", "predriver", "pre-driver alone"), ("D", "divider", "divider alone")]
 DOC = ROOT / "doc"
+PIN_MAP = "pinstack_layout.png"
 TYPICAL = "tt"
 GAP_KINDS = ("model", "absmax")
 ABSMAX_FREQUENCIES = (("1e9", "1 GHz"), ("5e7", "50 MHz"))
@@ -85,6 +91,12 @@ LABELS = {
     "mu_package": "Smallest mu, 1 MHz to 20 GHz",
     "rf_loop": "Phase margin of each arm's Rf-Cfb loop",
     "rf_loop_package": "Phase margin of each arm's Rf-Cfb loop",
+    "ip_gain": "Gain of a 1 GHz tone, transient",
+    "ip_stress_vds": "Peak VDS of any 1.8 V device at compression",
+    "ip_stress_vgs": "Peak VGS of any 1.8 V device at compression",
+    "ip_stress_vdg": "Peak VDG of any 1.8 V device at compression",
+    "ip_mu_package": "Smallest mu, 1 MHz to 20 GHz",
+    "ip_rf_loop": "Phase margin of each arm's Rf-Cfb loop",
 }
 
 PARAMETERS = {"lbond": ("bond wire", "nH", 1e-9), "cpad": ("pad", "fF", 1e-15)}
@@ -543,6 +555,308 @@ def readme_parts(text):
     return diagram[1].rstrip("\n"), table, procedure
 
 
+# Assembled IP
+
+Rect = namedtuple("Rect", "layer x1 y1 x2 y2")
+Pin = namedtuple("Pin", "name direction use rects")
+Macro = namedtuple("Macro", "name left bottom width height pins")
+Place = namedtuple("Place", "pin side layer x1 y1 x2 y2 rail")
+
+EDGE_TOLERANCE = 0.005
+ALONG = {"top": "from left to right", "bottom": "from left to right", "left": "from top to bottom",
+         "right": "from top to bottom"}
+
+
+def lef_numbers(path, words):
+    try:
+        return [float(word) for word in words]
+    except ValueError:
+        raise DatasheetError(f"{relative(path)}: cannot read '{' '.join(words)}' as numbers") from None
+
+
+def read_lef(path, cell=IP_CELL):
+    """One macro of a LEF abstract: its box, in the macro's own coordinates, and its pin shapes."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{relative(path)} is missing; run 'make layout' first")
+    macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
+                      path.read_text())
+    if not macro:
+        raise DatasheetError(f"{relative(path)} has no macro {cell}")
+    size = re.search(r"(?m)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1])
+    if not size:
+        raise DatasheetError(f"{relative(path)}: macro {cell} has no SIZE")
+    width, height = lef_numbers(path, size.groups())
+    if not (width > 0 and height > 0):
+        raise DatasheetError(f"{relative(path)}: macro {cell} has a SIZE of {width:g} by {height:g}")
+    origin = re.search(r"(?m)^\s*ORIGIN\s+(\S+)\s+(\S+)\s*;", macro[1])
+    origin_x, origin_y = lef_numbers(path, origin.groups()) if origin else (0.0, 0.0)
+
+    pins = {}
+    for match in re.finditer(r"(?ms)^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", macro[1]):
+        name, text = match[1], match[2]
+        if "POLYGON" in text:
+            raise DatasheetError(f"{relative(path)}: pin {name} has a POLYGON, which the datasheet cannot place")
+        rects = []
+        for port in re.findall(r"(?ms)^\s*PORT\s*$(.*?)^\s*END\s*$", text):
+            layer = None
+            for shape in re.finditer(r"\b(LAYER|RECT)\s+([^;]*);", port):
+                words = shape[2].split()
+                if shape[1] == "LAYER":
+                    layer = words[0] if words else None
+                    continue
+                if words[:1] == ["MASK"]:
+                    words = words[2:]
+                if layer is None or len(words) != 4:
+                    raise DatasheetError(f"{relative(path)}: pin {name} has a RECT without a layer or four numbers")
+                x1, y1, x2, y2 = lef_numbers(path, words)
+                rects.append(Rect(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        if not rects:
+            raise DatasheetError(f"{relative(path)}: pin {name} has no RECT")
+        direction = re.search(r"\bDIRECTION\s+(\w+)\s*;", text)
+        use = re.search(r"\bUSE\s+(\w+)\s*;", text)
+        pins[name] = Pin(name, direction[1] if direction else "", use[1] if use else "SIGNAL", rects)
+    if not pins:
+        raise DatasheetError(f"{relative(path)}: macro {cell} has no pins")
+    return Macro(cell, -origin_x, -origin_y, width, height, pins)
+
+
+def layer_name(layer):
+    return re.sub(r"^met(\d)$", r"metal\1", layer)
+
+
+def microns(value):
+    return f"{round(value, 3) + 0.0:.3f}".rstrip("0").rstrip(".")
+
+
+def pin_places(macro):
+    """Each pin shape in um from the cell's lower-left corner, with the edge it reaches.
+
+    A supply rail is placed on the side of the cell it runs along instead,
+    since it may reach no edge at all.
+    """
+    places = []
+    for pin in macro.pins.values():
+        rail = pin.use in ("POWER", "GROUND")
+        for rect in pin.rects:
+            x1, x2 = rect.x1 - macro.left, rect.x2 - macro.left
+            y1, y2 = rect.y1 - macro.bottom, rect.y2 - macro.bottom
+            if min(x1, y1) < -EDGE_TOLERANCE or x2 > macro.width + EDGE_TOLERANCE or \
+                    y2 > macro.height + EDGE_TOLERANCE:
+                raise DatasheetError(f"pin {pin.name} reaches outside the cell")
+            if rail and y2 - y1 >= x2 - x1:
+                side = "left" if x1 + x2 < macro.width else "right"
+            elif rail:
+                side = "bottom" if y1 + y2 < macro.height else "top"
+            else:
+                reached = [edge for edge, gap in (("left", x1), ("bottom", y1), ("right", macro.width - x2),
+                                                  ("top", macro.height - y2)) if gap <= EDGE_TOLERANCE]
+                if len(reached) != 1:
+                    raise DatasheetError(f"pin {pin.name} reaches {len(reached)} edges of the cell, not one")
+                side = reached[0]
+            places.append(Place(pin.name.upper(), side, layer_name(rect.layer), x1, y1, x2, y2, rail))
+    return places
+
+
+def and_list(items, serial=False):
+    items = list(items)
+    if len(items) < 3:
+        return " and ".join(items)
+    return ", ".join(items[:-1]) + ("," if serial else "") + " and " + items[-1]
+
+
+def pin_names(names):
+    """Names in order, with a run of three or more numbered bits written as its first to its last."""
+    groups = []
+    for name in names:
+        bit = re.fullmatch(r"(\D+)(\d+)", name)
+        last = groups[-1] if groups else None
+        if bit and last and last["prefix"] == bit[1] and abs(int(bit[2]) - last["indices"][-1]) == 1 and \
+                (len(last["indices"]) < 2 or int(bit[2]) - last["indices"][-1] ==
+                 last["indices"][-1] - last["indices"][-2]):
+            last["indices"].append(int(bit[2]))
+            last["names"].append(name)
+        else:
+            groups.append({"prefix": bit[1] if bit else None, "indices": [int(bit[2])] if bit else [],
+                           "names": [name]})
+    words = []
+    for group in groups:
+        if len(group["names"]) >= 3:
+            words.append(f"{group['names'][0]} to {group['names'][-1]}")
+        else:
+            words += group["names"]
+    return and_list(words)
+
+
+def rail_depth(place, macro):
+    return {"left": place.x1, "right": macro.width - place.x2, "bottom": place.y1,
+            "top": macro.height - place.y2}[place.side]
+
+
+def pin_map_text(macro, places):
+    """Where the pins sit, one sentence for each edge that has signal pins and one for the rails."""
+    sentences = []
+    for side in ("top", "bottom", "left", "right"):
+        here = [place for place in places if not place.rail and place.side == side]
+        here.sort(key=lambda place: place.x1 if side in ("top", "bottom") else -place.y2)
+        names = list(dict.fromkeys(place.pin for place in here))
+        if not names:
+            continue
+        layers = and_list(dict.fromkeys(place.layer for place in here))
+        if len(names) == 1:
+            sentences.append(f"{names[0]} is on the {side} edge in {layers}.")
+        else:
+            sentences.append(f"{pin_names(names)} are on the {side} edge in {layers}, {ALONG[side]}.")
+
+    rails = [place for place in places if place.rail]
+    if rails:
+        names = list(dict.fromkeys(place.pin for place in rails))
+        layers = and_list(dict.fromkeys(place.layer for place in rails))
+        widths = sorted({round(min(place.x2 - place.x1, place.y2 - place.y1), 3) for place in rails})
+        wide = f"{microns(widths[0])} um" if len(widths) == 1 else f"{microns(widths[0])} to {microns(widths[-1])} um"
+        sides = [side for side in ("left", "right", "bottom", "top") if any(place.side == side for place in rails)]
+        orders = {}
+        for side in sides:
+            here = [place for place in rails if place.side == side]
+            outward = sorted(here, key=lambda place: rail_depth(place, macro))
+            orders[side] = tuple(dict.fromkeys(place.pin for place in outward))
+        if len(names) == 1:
+            sentence = f"{names[0]} is a {layers} rail {wide} wide"
+        else:
+            sentence = f"{and_list(names)} are {layers} rails {wide} wide"
+        sentence += f" along the {and_list(sides)} side{'s' if len(sides) > 1 else ''}"
+        arrangements = set(orders.values())
+        if len(arrangements) == 1 and len(names) == 2 and len(next(iter(arrangements))) == 2:
+            outer, inner = next(iter(arrangements))
+            sentence += f", {inner} inside and {outer} outside."
+        elif len(names) > 1:
+            sentence += ". " + " ".join(f"On the {side} side they are {and_list(order)} from the outside in."
+                                        for side, order in orders.items())
+        else:
+            sentence += "."
+        sentences.append(sentence)
+    return " ".join(sentences)
+
+
+def pin_position_rows(places):
+    return [[place.pin, f"{place.side} {'rail' if place.rail else 'edge'}", place.layer,
+             f"{microns(place.x1)} to {microns(place.x2)}", f"{microns(place.y1)} to {microns(place.y2)}"]
+            for place in places]
+
+
+def readme_pin_names(pins):
+    """The pin names of README.md's pin table, with a bus such as TRIM3..TRIM0 written out."""
+    names = []
+    for cells in pins:
+        for part in re.split(r",\s*", cells[0].strip()):
+            bus = re.fullmatch(r"(\D+?)(\d+)\.\.(\D+?)(\d+)", part)
+            if bus and bus[1] == bus[3]:
+                first, last = int(bus[2]), int(bus[4])
+                step = 1 if last >= first else -1
+                names += [f"{bus[1]}{index}" for index in range(first, last + step, step)]
+            elif re.fullmatch(r"\w+", part):
+                names.append(part)
+            else:
+                raise DatasheetError(f"cannot read the pin name '{part}' in README.md's pin table")
+    return names
+
+
+def check_pins(listed, macro, lef_name):
+    drawn = {name.upper() for name in macro.pins}
+    listed = {name.upper() for name in listed}
+    if drawn != listed:
+        raise DatasheetError(f"README.md's pin table and {lef_name} disagree (only in the table: "
+                             f"{', '.join(sorted(listed - drawn)) or 'none'}, only in the LEF: "
+                             f"{', '.join(sorted(drawn - listed)) or 'none'})")
+
+
+def report_sides(report, cell=IP_CELL):
+    """Width and height of a cell as its report gives them, or None."""
+    figures = report.get("figures", {})
+    width, height = figures.get(f"{cell}.width_um"), figures.get(f"{cell}.height_um")
+    if finite(width) and finite(height):
+        return float(width), float(height)
+    for item in report.get("checks", {}).get("lef", {}).get("items", []):
+        if item.get("name") == f"{cell}/size":
+            match = re.fullmatch(r"([0-9.]+) by ([0-9.]+) um", item.get("text", ""))
+            if not match:
+                raise DatasheetError(f"cannot read the size '{item.get('text')}' of the lef check")
+            return float(match[1]), float(match[2])
+    return None
+
+
+def ip_size(report, lef_sides, cell=IP_CELL):
+    """Area, width and height of the IP, from its report and the LEF's SIZE, which must agree."""
+    area = report.get("figures", {}).get(f"{cell}.area_um2")
+    if not finite(area) or area <= 0:
+        raise DatasheetError(f"the {cell} report.json has no {cell}.area_um2")
+    sides = report_sides(report, cell)
+    if sides and lef_sides and not all(math.isclose(a, b, abs_tol=1e-3) for a, b in zip(sides, lef_sides)):
+        raise DatasheetError(f"the report gives {microns(sides[0])} x {microns(sides[1])} um and the LEF "
+                             f"{microns(lef_sides[0])} x {microns(lef_sides[1])} um; the LEF has changed since "
+                             "the run")
+    sides = sides or lef_sides
+    if not sides:
+        raise DatasheetError(f"neither the {cell} report.json nor the LEF gives the width and height")
+    width, height = sides
+    if not math.isclose(width * height, area, rel_tol=0.01):
+        raise DatasheetError(f"{cell}.area_um2 is {area:g} um2, but {microns(width)} x {microns(height)} um is "
+                             f"{width * height:g} um2")
+    return area, width, height
+
+
+def check_unchanged(report, path, label):
+    """Refuse a file that differs from the one a run read, where its report records the hash."""
+    recorded = report.get("inputs", {}).get(relative(path))
+    if recorded and hashlib.sha256(Path(path).read_bytes()).hexdigest() != recorded:
+        raise DatasheetError(f"{relative(path)} has changed since run {label}; run 'make signoff' again")
+
+
+def ip_note(config, config_name, label, corners, whole="A"):
+    """Which rows the assembled IP runs and at which corners, as its configuration lists them."""
+    groups = {}
+    for row in config["spec"]:
+        groups.setdefault(tuple(row.get("corners") or corners), []).append(row["name"])
+    if not groups:
+        raise DatasheetError(f"{config_name} has no rows")
+    parts = []
+    for chosen, names in groups.items():
+        where = "at every corner" if sorted(chosen) == sorted(corners) else f"at {and_list(chosen)}"
+        parts.append(f"{and_list(names)}{' each' if len(names) > 1 else ''} {where}")
+    return (f"Run {label} simulates the delivered cell, the assembled IP extracted flat with the wiring "
+            f"between the blocks, on the rows listed in {config_name} at the corners named there: "
+            f"{and_list(parts, serial=True)}. Every other row of the whole driver comes from run {whole}, where "
+            "the core, the pre-driver and the divider are each extracted and joined by the ideal top level.")
+
+
+def deliverables(config, cell=IP_CELL):
+    library = config["library"]
+    extracted = [entry.get("extracted") for entry in config["cell"] if entry.get("name") == cell]
+    for key in ("layout", "lef"):
+        if not library.get(key):
+            raise DatasheetError(f"the IP's configuration gives no {key}")
+    if not extracted or not extracted[0]:
+        raise DatasheetError(f"the IP's configuration gives no extracted netlist of {cell}")
+    return list_table(["Deliverable", "File", "Made by", "Committed"], [
+        ["Layout (GDS)", f"``{library['layout']}``", "make layout, from the Magic scripts in layout/", "no"],
+        ["LEF abstract", f"``{library['lef']}``", "make layout, written by Magic", "no"],
+        ["Extracted netlist, flat, capacitance only, parallel fingers merged", f"``{extracted[0]}``",
+         "make layout", "no"],
+        ["Schematics", "``circuits/*.spice``", "by hand", "yes"],
+        ["Behavioural model", "``pinstack/model.py``", "by hand", "yes"],
+        ["Sign-off configurations", "``signoff/*.toml``", "by hand", "yes"],
+        ["Datasheet", "``doc/datasheet.rst``", "make datasheet", "yes"],
+    ])
+
+
+def absmax_config(data):
+    """The configuration that an absmax record names, or None where it names none."""
+    config = data.get("config")
+    if config is not None and (not isinstance(config, str) or not config.strip()):
+        raise DatasheetError("absmax.json names its configuration as something other than a file name")
+    return config
+
+
 # Text
 
 def list_table(header, body, widths=None):
@@ -568,11 +882,14 @@ def heading(text, mark="-"):
     return f"{text}\n{mark * len(text)}\n"
 
 
-def figure_rows(config, table, run_info, label, gaps, extra=""):
+def figure_rows(config, table, run_info, label, gaps, extra="", named=None):
+    """The table's rows of one run, with named as the source of every row but the model's."""
     body, model_rows = [], []
     for row in config["spec"]:
         entries = table.get(row["name"], [])
         source = row_source(config, row)
+        if named and source != "model":
+            source = named
         passed, pending = row_status(run_info["report"], row["name"])
         status = status_text(row, entries, passed, pending)
         if source == "model":
@@ -664,13 +981,22 @@ well. A package outside these cases has not been simulated.
 """
 
 
-def absmax_section(summary, data, table, core_table, corners, vdd):
-    stack = max(entry.value for name in ("stress_vds", "stress_vgs", "stress_vdg") for entry in table[name])
-    core = max(entry.value for entry in core_table["stress_vds"])
-    powerup = max(entry.value for name in ("powerup_vds", "powerup_vgs", "powerup_vdg") for entry in table[name])
+def peak(table, names):
+    missing = [name for name in names if not table.get(name)]
+    if missing:
+        raise DatasheetError(f"row {', '.join(missing)} has no value")
+    return max(entry.value for name in names for entry in table[name])
+
+
+def absmax_section(summary, data, table, ip_table, core_table, corners, vdd):
+    stack = peak(table, ("stress_vds", "stress_vgs", "stress_vdg"))
+    assembled = peak(ip_table, ("ip_stress_vds", "ip_stress_vgs", "ip_stress_vdg"))
+    core = peak(core_table, ("stress_vds",))
+    powerup = peak(table, ("powerup_vds", "powerup_vgs", "powerup_vdg"))
     ratings = [["Supply VDD", f"{vdd:g}", "V",
-                f"stack shown to {stack:.3f} V (whole driver), {core:.3f} V (core alone) and "
-                f"{powerup:.3f} V (power-up ramp) at this supply"]]
+                f"stack shown to {stack:.3f} V (whole driver, run A), {assembled:.3f} V (assembled IP, run E), "
+                f"{core:.3f} V in VDS (core alone, run B) and {powerup:.3f} V (power-up ramp, run A) at this "
+                "supply"]]
     for frequency, label in ABSMAX_FREQUENCIES:
         if not summary:
             ratings.append([f"RF input level at {label}", "not run", "dBm", "the stress sweep past compression"])
@@ -690,9 +1016,9 @@ The three stacked devices of each arm are 1.8 V devices, and they are kept at
 or below 1.8 V by sharing the rail. The pre-driver, the bias devices and the
 trim switches are thick-oxide 5 V devices, so the stack sets both limits below.
 No supply above the specification's maximum of {vdd:g} V has been simulated,
-so that is also the absolute maximum. At that supply the largest VDS, VGS or
-VDG of any 1.8 V device up to compression is {stack:.3f} V on the whole driver
-and {core:.3f} V on the drawn core alone, whose bench drives it through the
+so that is also the absolute maximum. The stack's peak voltages at that supply
+up to compression are listed below for each run that measures them. The drawn
+core's own bench measures VDS alone and drives the core through the
 pre-driver's output resistance.
 
 {list_table(["Parameter", "Maximum", "Unit", "Condition"], ratings)}
@@ -708,9 +1034,13 @@ pre-driver's output resistance.
                 level = f"{level[0]:.1f}" if entry["reached"] else f"above {level[1]:.1f}"
                 cells += [level, f"{entry['ip1db_dbm']:.1f}", f"{entry['device']} {entry['quantity']}"]
             per_corner.append(cells)
-        sweep = paragraph(f"The input levels come from a stress sweep run past compression at {vdd:g} V "
-                          f"(run {data['run']}, signoff {data['signoff']}). Levels are in dBm, differential "
-                          f"at the pins. A corner marked above did not reach 1.8 V within its sweep.")
+        swept = absmax_config(data)
+        origin = f"on {swept}" if swept else \
+            f"as recorded in {relative(ABSMAX)}, which does not name the configuration it ran on"
+        sweep = paragraph(f"The input levels come from a stress sweep run past compression at {vdd:g} V, "
+                          f"{origin} (run of {data['run']}, signoff {data['signoff']}). Levels are in dBm, "
+                          f"differential at the pins. A corner marked above did not reach 1.8 V within its "
+                          f"sweep.")
         text += f"""
 {sweep}
 
@@ -911,11 +1241,27 @@ def datasheet(gaps):
     diagram, pins, procedure = readme_parts((ROOT / "README.md").read_text())
     records = trim_records(RUN, corners)
 
+    ip_config = read_config(IP_CONFIG)
+    ip_info = read_report(IP_RUN)
+    ip_table = read_values(IP_RUN / "spec" / "values.csv")
+    if not ip_config["library"].get("lef"):
+        raise DatasheetError(f"{IP_CONFIG} gives no LEF")
+    lef = ROOT / ip_config["library"]["lef"]
+    macro = read_lef(lef)
+    check_unchanged(ip_info["report"], lef, "E")
+    check_pins(readme_pin_names(pins), macro, relative(lef))
+    ip_area, ip_width, ip_height = ip_size(ip_info["report"], (macro.width, macro.height))
+    places = pin_places(macro)
+    if not (DOC / PIN_MAP).exists():
+        raise DatasheetError(f"{relative(DOC / PIN_MAP)} is missing; run 'make layout-png' first")
+
     body, model_rows = figure_rows(config, table, run_info, "A", gaps)
     match = input_match(RUN, corners)
     body.append(["Input reflection, differential, worst up to 1.2 GHz", "each corner",
                  number(min(match.values())), number(match[TYPICAL]), number(max(match.values())), "dB",
                  "none", "extracted layout, run A (sp bench)", "reported"])
+    ip_body, _ = figure_rows(ip_config, ip_table, ip_info, "E", gaps, named=IP_SOURCE)
+    body += ip_body
     core_body, _ = figure_rows(core_config, core_table, core_info, "B", gaps, "core alone")
     blocks = []
     for label, name, words in BLOCKS:
@@ -959,15 +1305,18 @@ def datasheet(gaps):
         f"current to 40 mA. The IP draws at most {power_typical:.0f} mW at tt, idle or at compression. The "
         f"drawn blocks take {areas['core'] / 1e6:.3f} mm2 (core), {areas['predriver'] / 1e6:.3f} mm2 "
         f"(pre-driver) and {areas['divider'] / 1e6:.3f} mm2 (divider), {sum(areas.values()) / 1e6:.3f} mm2 "
-        "in all before they are assembled.")
+        f"in all before they are assembled. Assembled with the wiring between them and the supply rails, the "
+        f"IP is {microns(ip_width)} x {microns(ip_height)} um ({ip_area / 1e6:.3f} mm2, as run E's lvs check "
+        "reports it).")
     runs = [run_line("A", CONFIG, run_info), run_line("B", CORE_CONFIG, core_info)]
     runs += [run_line(label, f"signoff/{name}.toml", info) for label, name, info in blocks]
+    runs.append(run_line("E", IP_CONFIG, ip_info))
     if data:
+        swept = absmax_config(data)
         runs.append(f"Absolute maximum input: {relative(ABSMAX)} of the run of {data['run']} "
-                    f"(signoff {data['signoff']})")
+                    f"(signoff {data['signoff']}" + (f" on {swept})" if swept else ")"))
     times_note = ""
-    if run_info["time_from_file"] or core_info["time_from_file"] or any(
-            info["time_from_file"] for _, _, info in blocks):
+    if any(info["time_from_file"] for info in [run_info, core_info, ip_info] + [info for _, _, info in blocks]):
         times_note = "\n" + paragraph("The reports hold no time of their own, so each time above is the "
                                        "modification time of its report.json.") + "\n"
     gaps_text = "The datasheet was generated with ``--allow-missing`` and is not for signature." \
@@ -978,9 +1327,14 @@ def datasheet(gaps):
                                                        for _, message in gaps.found) + f"\n\n{gaps_text}\n"
 
     pin_table = list_table(["Pin", "Direction", "Description"], pins, widths=[15, 12, 73])
+    pin_map = paragraph(
+        f"The pins sit as the LEF abstract ({relative(lef)}) places them. {pin_map_text(macro, places)} The "
+        "outputs face the pads, and the inputs enter next to the pre-driver.")
+    positions = list_table(["Pin", "Place", "Layer", "x (um)", "y (um)"], pin_position_rows(places))
     figure_table = list_table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source",
                                "Status"], body + core_body, widths=[24, 16, 7, 7, 7, 5, 8, 13, 13])
     typical = next(corner for corner in config["corner"] if corner["name"] == TYPICAL)
+    ip_note_text = paragraph(ip_note(ip_config, IP_CONFIG, "E", corners), "- ", "  ")
     conditions = list_table(["Parameter", "Min", "Typ", "Max", "Unit"], [
         ["Supply VDD", f"{min(supplies):g}", f"{typical['vdd']:g}", f"{max(supplies):g}", "V"],
         ["Temperature", f"{min(temperatures):g}", f"{typical['temp']:g}", f"{max(temperatures):g}", "C"],
@@ -1013,6 +1367,20 @@ trim code is a static pin).
 
 {pin_table}
 
+{heading("Pin map", "~")}
+.. figure:: {PIN_MAP}
+   :width: 100%
+
+   The assembled IP with its pins named, drawn by make layout-png from
+   {ip_config["library"]["layout"]}.
+
+{pin_map}
+
+The shapes below are the LEF's pin ports, in um from the cell's lower-left
+corner.
+
+{positions}
+
 {heading("Operating conditions")}
 {conditions}
 
@@ -1035,12 +1403,11 @@ where they say so.
 Notes:
 
 - Every figure comes from transistor-level simulation in ngspice. In the rows
-  marked extracted layout, the drawn blocks are their extracted layouts,
-  capacitance only with parallel fingers merged. Run A simulates the whole
-  driver with the core, the pre-driver and the divider all extracted and
-  joined by the ideal top level. Runs B, C and D simulate the drawn core, the
-  pre-driver and the divider on their own, each loaded by the other blocks as
-  schematics.
+  marked extracted, the drawn layout is extracted with capacitance only and
+  with its parallel fingers merged.
+{ip_note_text}
+- Runs B, C and D simulate the drawn core, the pre-driver and the divider on
+  their own, each loaded by the other blocks as schematics.
 - Rows marked model come from the Python model.
 - The noise figures are estimates from .noise, with the source resistors
   referred to 290 K.
@@ -1097,8 +1464,14 @@ The plots show each corner of run A without mismatch.
    The drawn divider.
 
 {package_section(config, table)}
-{absmax_section(summary, data, table, core_table, corners, max(supplies))}
-{model_section(model_rows, run_info["report"], gaps)}"""
+{absmax_section(summary, data, table, ip_table, core_table, corners, max(supplies))}
+{model_section(model_rows, run_info["report"], gaps)}
+{heading("Deliverables")}
+{deliverables(ip_config)}
+
+The GDS, the LEF and the extracted netlist are built from the committed
+scripts by make layout and are never committed.
+"""
 
 
 def main(argv=None):

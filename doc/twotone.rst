@@ -4,7 +4,7 @@ Two-tone intermodulation
 .. This file is written by doc/make_twotone.py from the runs of `make twotone`.
    Edit the generator, not this file.
 
-The whole driver is driven by two equal tones at 990 and 1010 MHz. The core, the pre-driver and the divider are their extracted layouts. The
+The whole driver is driven by two equal tones at 990 and 1010 MHz. The IP is its assembled layout, extracted flat with the wiring between the blocks. The
 tones' common period is 100 ns, so every read covers whole cycles of both tones and of
 the third-order products at 970 and 1030 MHz. One transient steps the tones up
 5 dB every 200 ns and reads the last 100 ns of each level. The strongest level
@@ -18,7 +18,8 @@ The floor is what the same transient gives at the IM3 frequencies with the
 upper tone switched off, level by level. A level whose larger product lies
 within 10 dB of it is marked buried and kept in the table. The model columns
 are the Python model's prediction at the measured input power, fitted at the
-same corner in the same call.
+same corner from the blocks (the model bench of signoff/pinstack.toml, which
+`make twotone` runs beside the two-tone bench).
 
 The transient runs at a 5 ps step with reltol at 1e-5. We checked the numerics
 once at tt by rerunning the two-tone transient with other settings. Halving the
@@ -28,14 +29,14 @@ step and reltol of 1e-4 moved no IM3 product by more than 0.02 dB. Levels of
 others' by less than 0.03 dB, so incomplete settling costs at most 0.1 dB of
 OIP3.
 
-These figures come from the `make twotone` run of signoff 1.6c on benches/twotone.toml, finished 2026-12-21 03:53 UTC.
+These figures come from the `make twotone` run of signoff 1.6c on benches/twotone.toml, finished 2026-12-21 07:07 UTC.
 
 tt
 --
 
-The trim search chose code 9, and the output-stage current drifted 0.011 % over the first 20 ns.
-The input 1-dB compression is -6.56 dBm here, and the strongest level puts the two tones together 5.8 dB below it.
-At the gentlest level that clears the floor the OIP3 is 23.10 dBm.
+The trim search chose code 9, and the output-stage current drifted 0.0109 % over the first 20 ns.
+The input 1-dB compression is -6.56 dBm here, and the strongest level puts the two tones together 5.9 dB below it.
+At the gentlest level that clears the floor the OIP3 is 23.07 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -52,67 +53,67 @@ At the gentlest level that clears the floor the OIP3 is 23.10 dBm.
      - Model OIP3 (dBm)
      - Note
    * - 1
-     - -35.40
-     - -13.74
-     - -87.53
-     - -87.42
-     - 23.10
-     - -126.68
+     - -35.41
+     - -13.77
+     - -87.57
+     - -87.46
+     - 23.07
+     - -126.64
      - -87.27
      - -87.17
-     - 23.08
+     - 23.07
      -
    * - 2
-     - -30.40
-     - -8.75
-     - -72.61
-     - -72.51
-     - 23.13
-     - -121.32
+     - -30.41
+     - -8.78
+     - -72.65
+     - -72.55
+     - 23.10
+     - -121.31
      - -72.27
      - -72.17
-     - 23.08
+     - 23.07
      - IM3 slope 2.98 dB/dB
    * - 3
-     - -25.40
-     - -3.78
-     - -57.60
-     - -57.50
-     - 23.08
-     - -112.12
+     - -25.41
+     - -3.81
+     - -57.63
+     - -57.54
+     - 23.05
+     - -111.20
      - -57.27
-     - -57.17
-     - 23.08
+     - -57.18
+     - 23.07
      - IM3 slope 3.00 dB/dB
    * - 4
-     - -20.41
-     - 1.13
-     - -42.55
-     - -42.46
-     - 22.92
-     - -98.23
+     - -20.42
+     - 1.10
+     - -42.59
+     - -42.50
+     - 22.89
+     - -98.32
      - -42.28
-     - -42.18
-     - 23.08
+     - -42.19
+     - 23.07
      - IM3 slope 3.01 dB/dB
    * - 5
-     - -15.42
-     - 5.84
-     - -27.59
-     - -27.50
-     - 22.51
-     - -83.54
+     - -15.43
+     - 5.80
+     - -27.65
+     - -27.56
+     - 22.49
+     - -83.62
      - -27.31
-     - -27.21
-     - 23.08
-     - IM3 slope 3.00 dB/dB
+     - -27.22
+     - 23.07
+     - IM3 slope 2.99 dB/dB
 
 ff_cold
 -------
 
 The trim search chose code 7, and the output-stage current drifted 0.00795 % over the first 20 ns.
 The input 1-dB compression is -9.10 dBm here, and the strongest level puts the two tones together 3.9 dB below it.
-At the gentlest level that clears the floor the OIP3 is 22.63 dBm.
+At the gentlest level that clears the floor the OIP3 is 22.60 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -129,57 +130,57 @@ At the gentlest level that clears the floor the OIP3 is 22.63 dBm.
      - Model OIP3 (dBm)
      - Note
    * - 1
-     - -36.01
-     - -12.81
+     - -36.02
+     - -12.83
      - -83.86
-     - -83.71
-     - 22.63
-     - -124.33
+     - -83.70
+     - 22.60
+     - -124.36
      - -83.66
      - -83.56
-     - 22.61
+     - 22.60
      -
    * - 2
-     - -31.01
-     - -7.83
+     - -31.02
+     - -7.85
      - -68.90
-     - -68.78
-     - 22.65
-     - -117.65
+     - -68.77
+     - 22.62
+     - -117.79
      - -68.66
      - -68.56
-     - 22.61
+     - 22.60
      - IM3 slope 2.99 dB/dB
    * - 3
-     - -26.01
-     - -2.87
+     - -26.02
+     - -2.89
      - -53.85
      - -53.72
-     - 22.56
-     - -110.34
-     - -53.67
-     - -53.57
-     - 22.61
+     - 22.53
+     - -108.27
+     - -53.66
+     - -53.56
+     - 22.60
      - IM3 slope 3.01 dB/dB
    * - 4
-     - -21.02
-     - 1.99
-     - -38.68
+     - -21.03
+     - 1.97
+     - -38.69
      - -38.56
-     - 22.27
-     - -97.41
+     - 22.24
+     - -97.86
      - -38.68
-     - -38.59
-     - 22.61
-     - IM3 slope 3.04 dB/dB
+     - -38.58
+     - 22.60
+     - IM3 slope 3.03 dB/dB
    * - 5
-     - -16.04
-     - 6.54
-     - -23.51
-     - -23.40
-     - 21.51
-     - -82.17
+     - -16.05
+     - 6.52
+     - -23.53
+     - -23.42
+     - 21.49
+     - -82.24
      - -23.74
      - -23.64
-     - 22.61
+     - 22.60
      - IM3 slope 3.04 dB/dB

@@ -1,6 +1,7 @@
 # Magic antenna check of one cell, flattened and extracted first
 # make antenna runs: CELL=core MAG=build/layout/core/mag magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/antenna.tcl
 
+source layout/common.tcl
 units internal
 snap internal
 drc off
@@ -60,11 +61,7 @@ proc check_cell {cell mag_dir} {
     load $cell
 
     # flat copy, so that every gate and plate is top-level paint with a top-level net name
-    flatten ${cell}_flat
-    load ${cell}_flat
-    cellname delete $cell
-    cellname rename ${cell}_flat $cell
-    load $cell
+    flatten_in_place $cell
     select top cell
     extract path [pwd]
     extract no all

@@ -22,6 +22,15 @@ proc save_layout {cell} {
     }
 }
 
+# the loaded cell replaced by a flat copy of itself, for the extractions
+proc flatten_in_place {cell} {
+    flatten ${cell}_flat
+    load ${cell}_flat
+    cellname delete $cell
+    cellname rename ${cell}_flat $cell
+    load $cell
+}
+
 # rectangles and labels
 
 proc i {x} {

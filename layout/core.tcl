@@ -443,15 +443,16 @@ draw_arm n
 # Outputs up the middle to the top edge, from their buses' own metal5, under the
 # gate-bias lines on metal4. A riser over Rf and its feedback node put 5 fF across
 # Rf, which took 2 % off the upper band edge.
-set core_top 171.0
+# Each change of layer has 18 via4 cuts, 45 mA at the kit's 2.49 mA a cut.
+set core_top 175.0
 set riser_x {A {-66.0 -60.0} B {60.0 66.0}}
 foreach arm {A B} {
     lassign [dict get $out_bus $arm] ya yb
     lassign [dict get $riser_x $arm] xa xb
     rect m5 $xa $ya $xb 128.0
-    rect m4 $xa 122.0 $xb $core_top
+    rect m4 $xa 118.0 $xb $core_top
     rect m5 $xa 164.8 $xb $core_top
-    foreach {va vb} {122.0 128.0 164.8 171.0} {
+    foreach {va vb} [list 118.0 128.0 164.8 $core_top] {
         rect via4 [expr {$xa + 0.3}] [expr {$va + 0.3}] [expr {$xb - 0.3}] [expr {$vb - 0.3}]
     }
 }
@@ -530,6 +531,7 @@ foreach {xa xb} {-431.2 -63.0 63.0 85.0 95.0 431.2} {
     rect m4 $xa [lindex $vss_bus 0] $xb [lindex $vss_bus 1]
     rect via3 [expr {$xa + 0.2}] [expr {[lindex $vss_bus 0] + 0.2}] [expr {$xb - 0.2}] [expr {[lindex $vss_bus 1] - 0.2}]
 }
+rect m3 84.0 [lindex $vss_bus 0] 96.0 -8.0
 rect m3 [expr {-$row_end - 2}] [lindex $vss_bus 0] [expr {$row_end + 2}] -5.5
 set plate [expr {$row_end + 2}]
 rect m4 -$plate -19.6 $plate -5.9

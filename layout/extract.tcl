@@ -1,6 +1,7 @@
 # flat extraction of one drawn block, capacitance only, one device per finger
 # make extract runs: CELL=core magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl
 
+source layout/common.tcl
 drc off
 set cell $env(CELL)
 file mkdir build/layout/$cell/ext
@@ -10,11 +11,7 @@ load $cell
 
 # Flattened first: extracted by hierarchy, the deep n-well cells lend their p-well
 # node to the substrate, and the wiring capacitance to substrate lands on n2n.
-flatten ${cell}_flat
-load ${cell}_flat
-cellname delete $cell
-cellname rename ${cell}_flat $cell
-load $cell
+flatten_in_place $cell
 select top cell
 extract no resistance
 extract do aliases

@@ -62,7 +62,7 @@ foreach {net xa xb s} {drivep -6.0 -2.0 -1 driven 2.0 6.0 1} {
 
 # outputs up to the top edge
 foreach {name xa xb} {outp -66.0 -60.0 outn 60.0 66.0} {
-    rect m5 $xa 170.0 $xb $top
+    rect m5 $xa 174.0 $xb $top
     pin $name output signal m5 $xa [expr {$top - 2.0}] $xb $top
 }
 
@@ -197,9 +197,11 @@ foreach name {iref trim3 trim2 trim1 trim0} {
 }
 
 # supply pins on both sides
-foreach {name use rails} [list vdd power [list $left_vdd $right_vdd] vss ground [list $left_vss $right_vss]] {
+# The labels cover the whole rails, so the LEF gives the whole rails as pins.
+foreach {name use bottom rails} [list vdd power [lindex $vdd_strap 0] [list $left_vdd $right_vdd] \
+                                     vss ground [lindex $vss_strap 0] [list $left_vss $right_vss]] {
     foreach x $rails {
-        pin $name inout $use m5 [lindex $x 0] [expr {$top - 20.0}] [lindex $x 1] $top
+        pin $name inout $use m5 [lindex $x 0] $bottom [lindex $x 1] $top
     }
 }
 

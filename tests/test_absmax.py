@@ -1,3 +1,5 @@
+import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -235,3 +237,24 @@ def test_past_db_is_required(monkeypatch, capsys):
 @pytest.mark.parametrize("freq, label", [(1e9, "1ghz"), (50e6, "50mhz"), (2.5e9, "2p5ghz"), (100e3, "100khz")])
 def test_frequency_labels(freq, label):
     assert post.frequency_label(freq) == label
+
+
+def load_absmax_generator():
+    root = Path(__file__).resolve().parents[1]
+    sys.path.insert(0, str(root / "doc"))
+    spec = importlib.util.spec_from_file_location("make_absmax", root / "doc" / "make_absmax.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_swept_configuration(tmp_path):
+    generator = load_absmax_generator()
+    path = tmp_path / "absmax.toml"
+    path.write_text('include = "signoff/ip.toml"\n\n[[bench]]\nname = "absmax"\n')
+    assert generator.swept_configuration(path) == "signoff/ip.toml"
+    path.write_text('[[bench]]\nname = "absmax"\n')
+    with pytest.raises(SystemExit):
+        generator.swept_configuration(path)
+    with pytest.raises(SystemExit):
+        generator.swept_configuration(tmp_path / "missing.toml")

@@ -440,3 +440,224 @@ def test_input_match_takes_the_worst_up_to_the_band_edge(tmp_path):
 def test_input_match_without_a_run_fails(tmp_path):
     with pytest.raises(DatasheetError):
         sheet.input_match(tmp_path, ["tt"])
+
+
+# Assembled IP
+
+PINS_LEF = CASES / "datasheet_pins.lef"
+
+
+def places_by_pin():
+    places = {}
+    for place in sheet.pin_places(sheet.read_lef(PINS_LEF)):
+        places.setdefault(place.pin, []).append(place)
+    return places
+
+
+def test_read_lef_known_macro():
+    macro = sheet.read_lef(PINS_LEF)
+    assert (macro.left, macro.bottom, macro.width, macro.height) == (-50.0, -20.0, 300.0, 100.0)
+    assert sorted(macro.pins) == ["inn", "inp", "iref", "outn", "outp", "trim0", "trim1", "vdd", "vss"]
+    assert macro.pins["vdd"].use == "POWER"
+    assert macro.pins["outn"].rects == [sheet.Rect("met5", 150.0, 60.0, 156.0, 80.0)]
+    assert len(macro.pins["vss"].rects) == 2
+
+
+def test_pin_places_from_the_lower_left_corner():
+    places = places_by_pin()
+    inp, = places["INP"]
+    assert (inp.side, inp.layer, inp.x1, inp.x2, inp.y1, inp.y2) == ("bottom", "metal4", 150, 154, 0, 20)
+    outn, = places["OUTN"]
+    assert (outn.side, outn.x1, outn.x2, outn.y1, outn.y2) == ("top", 200, 206, 80, 100)
+    iref, = places["IREF"]
+    assert (iref.side, iref.x1, iref.x2, iref.y1, iref.y2) == ("right", 280, 300, 30, 31)
+    assert [(place.side, place.rail, place.x1) for place in places["VSS"]] == [("left", True, 8), ("right", True, 287)]
+    assert sheet.pin_position_rows(places["OUTP"]) == [["OUTP", "top edge", "metal5", "140 to 146", "80 to 100"]]
+    assert sheet.pin_position_rows(places["VDD"])[1] == ["VDD", "right rail", "metal5", "295 to 300", "10 to 100"]
+
+
+def test_pin_map_text():
+    macro = sheet.read_lef(PINS_LEF)
+    assert sheet.pin_map_text(macro, sheet.pin_places(macro)) == (
+        "OUTP and OUTN are on the top edge in metal5, from left to right. "
+        "INP and INN are on the bottom edge in metal4, from left to right. "
+        "TRIM1, TRIM0 and IREF are on the right edge in metal4, from top to bottom. "
+        "VDD and VSS are metal5 rails 5 um wide along the left and right sides, VSS inside and VDD outside.")
+
+
+def test_pin_names():
+    assert sheet.pin_names(["TRIM3", "TRIM2", "TRIM1", "TRIM0", "IREF"]) == "TRIM3 to TRIM0 and IREF"
+    assert sheet.pin_names(["D0", "D1", "D2"]) == "D0 to D2"
+    assert sheet.pin_names(["D0", "D2", "D3"]) == "D0, D2 and D3"
+    assert sheet.pin_names(["OUTP"]) == "OUTP"
+
+
+def write_lef(folder, old, new):
+    path = folder / "pins.lef"
+    path.write_text(PINS_LEF.read_text().replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new", [
+    ("SIZE 300.000 BY 100.000 ;", ""),
+    ("SIZE 300.000 BY 100.000 ;", "SIZE 300.000 BY wide ;"),
+    ("RECT 100.000 -20.000 104.000 0.000 ;", "RECT 100.000 -20.000 104.000 ;"),
+    ("RECT 100.000 -20.000 104.000 0.000 ;", "RECT 100.000 -20.000 104.000 low ;"),
+    ("RECT 100.000 -20.000 104.000 0.000 ;", ""),
+    ("RECT 100.000 -20.000 104.000 0.000 ;", "POLYGON 100 -20 104 -20 104 0 ;"),
+    ("MACRO pinstack", "MACRO pinstack_old"),
+])
+def test_read_lef_garbled_fails(tmp_path, old, new):
+    with pytest.raises(DatasheetError):
+        sheet.read_lef(write_lef(tmp_path, old, new))
+
+
+def test_read_lef_missing_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="missing"):
+        sheet.read_lef(tmp_path / "pinstack.lef")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("RECT 100.000 -20.000 104.000 0.000 ;", "RECT 100.000 -15.000 104.000 0.000 ;"),
+    ("RECT 100.000 -20.000 104.000 0.000 ;", "RECT 100.000 -30.000 104.000 0.000 ;"),
+    ("RECT 230.000 10.000 250.000 11.000 ;", "RECT 230.000 60.000 250.000 80.000 ;"),
+])
+def test_pin_places_off_the_edge_or_in_a_corner_fails(tmp_path, old, new):
+    with pytest.raises(DatasheetError):
+        sheet.pin_places(sheet.read_lef(write_lef(tmp_path, old, new)))
+
+
+def test_readme_pins_against_the_lef():
+    names = sheet.readme_pin_names([["VDD, VSS"], ["INP, INN"], ["OUTP, OUTN"], ["IREF"], ["TRIM1..TRIM0"]])
+    assert names == ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IREF", "TRIM1", "TRIM0"]
+    macro = sheet.read_lef(PINS_LEF)
+    sheet.check_pins(names, macro, "pins.lef")
+    with pytest.raises(DatasheetError, match="TRIM3"):
+        sheet.check_pins(names + ["TRIM3"], macro, "pins.lef")
+    with pytest.raises(DatasheetError, match="IREF"):
+        sheet.check_pins([name for name in names if name != "IREF"], macro, "pins.lef")
+    with pytest.raises(DatasheetError):
+        sheet.readme_pin_names([["TRIM[3:0]"]])
+
+
+def size_report(area, size_text=None):
+    report = {"figures": {} if area is None else {"pinstack.area_um2": area}, "checks": {}}
+    if size_text is not None:
+        report["checks"]["lef"] = {"items": [{"name": "pinstack/size", "status": "pass", "text": size_text}]}
+    return report
+
+
+def test_ip_size():
+    assert sheet.ip_size(size_report(30000.0), (300.0, 100.0)) == (30000.0, 300.0, 100.0)
+    assert sheet.ip_size(size_report(30000.0, "300 by 100 um"), None) == (30000.0, 300.0, 100.0)
+    assert sheet.ip_size(size_report(30000.0, "300 by 100 um"), (300.0, 100.0)) == (30000.0, 300.0, 100.0)
+    report = size_report(30000.0)
+    report["figures"].update({"pinstack.width_um": 300.0, "pinstack.height_um": 100.0})
+    assert sheet.ip_size(report, None)[1:] == (300.0, 100.0)
+
+
+@pytest.mark.parametrize("report, lef_sides", [
+    (size_report(60000.0), (300.0, 100.0)),
+    (size_report(30000.0, "100 by 300 um"), (300.0, 100.0)),
+    (size_report(30000.0, "300 x 100"), (300.0, 100.0)),
+    (size_report(None), (300.0, 100.0)),
+    (size_report(30000.0), None),
+])
+def test_ip_size_wrong_or_missing_fails(report, lef_sides):
+    with pytest.raises(DatasheetError):
+        sheet.ip_size(report, lef_sides)
+
+
+def test_check_unchanged(tmp_path):
+    path = tmp_path / "pinstack.lef"
+    path.write_text("MACRO pinstack\n")
+    report = {"inputs": {str(path): "82d28c21534c160b280335fbc2f08acd5860202eee7a1ecee9f879acbf5366a1"}}
+    sheet.check_unchanged(report, path, "E")
+    sheet.check_unchanged({"inputs": {}}, path, "E")
+    path.write_text("MACRO pinstack\nSIZE 1 BY 2 ;\n")
+    with pytest.raises(DatasheetError, match="changed since run E"):
+        sheet.check_unchanged(report, path, "E")
+
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def test_ip_note_groups_rows_by_corners():
+    config = {"spec": [{"name": "ip_gain", "corners": ["tt"]},
+                       {"name": "ip_stress_vds", "corners": ["tt", "ss_cold"]},
+                       {"name": "ip_stress_vdg", "corners": ["tt", "ss_cold"]},
+                       {"name": "ip_rf_loop"}]}
+    note = sheet.ip_note(config, "signoff/ip.toml", "E", CORNERS)
+    assert "on the rows listed in signoff/ip.toml at the corners named there: ip_gain at tt, ip_stress_vds and " \
+           "ip_stress_vdg each at tt and ss_cold, and ip_rf_loop at every corner." in note
+    assert "Every other row of the whole driver comes from run A" in note
+    with pytest.raises(DatasheetError):
+        sheet.ip_note({"spec": []}, "signoff/ip.toml", "E", CORNERS)
+
+
+def test_ip_note_names_every_row_of_the_configuration():
+    config = sheet.read_config(sheet.IP_CONFIG)
+    note = sheet.ip_note(config, sheet.IP_CONFIG, "E", CORNERS)
+    for row in config["spec"]:
+        assert row["name"] in note
+
+
+def test_deliverables():
+    config = {"library": {"layout": "build/layout/pinstack.gds", "lef": "build/layout/pinstack.lef"},
+              "cell": [{"name": "pinstack", "extracted": "build/layout/pinstack.extracted.spice"}]}
+    table = sheet.deliverables(config)
+    for path in ("build/layout/pinstack.gds", "build/layout/pinstack.lef", "build/layout/pinstack.extracted.spice",
+                 "circuits/*.spice", "pinstack/model.py", "signoff/*.toml"):
+        assert f"``{path}``" in table
+    assert table.count("     - no") == 3 and table.count("     - yes") == 4
+    del config["library"]["lef"]
+    with pytest.raises(DatasheetError):
+        sheet.deliverables(config)
+    with pytest.raises(DatasheetError):
+        sheet.deliverables({"library": {"layout": "a.gds", "lef": "a.lef"}, "cell": []})
+
+
+def test_figure_rows_name_the_assembled_ip():
+    config = {"kind": "analog", "library": {"layout": "build/layout/pinstack.gds"}, "cell": [], "corner": [],
+              "spec": [{"name": "ip_gain", "figure": "tone.gain_db", "min": 12, "unit": "dB", "corners": ["tt"]},
+                       {"name": "model_gain", "figure": "model.gain_error_db", "max": 0.5, "unit": "dB"}]}
+    report = {"checks": {"spec": {"items": [{"name": "ip_gain", "status": "pass"},
+                                            {"name": "model_gain", "status": "pass"}]}}}
+    table = {"ip_gain": entries(("tt", 21.5)), "model_gain": entries(("tt", 0.1))}
+    body, model_rows = sheet.figure_rows(config, table, {"report": report}, "E", sheet.Gaps(),
+                                         named=sheet.IP_SOURCE)
+    assert body[0][7] == "assembled IP extracted flat, run E"
+    assert body[1][7] == "model, run E"
+    assert len(model_rows) == 1
+
+
+def test_absmax_config():
+    assert sheet.absmax_config(absmax_case()) is None
+    assert sheet.absmax_config({**absmax_case(), "config": "signoff/ip.toml"}) == "signoff/ip.toml"
+    for garbled in ("", 3, ["signoff/ip.toml"]):
+        with pytest.raises(DatasheetError):
+            sheet.absmax_config({**absmax_case(), "config": garbled})
+
+
+def absmax_text(data):
+    table = {name: entries(("tt vdd=3.465", 1.5)) for name in
+             ("stress_vds", "stress_vgs", "stress_vdg", "powerup_vds", "powerup_vgs", "powerup_vdg")}
+    ip_table = {name: entries(("ss_cold vdd=3.465", 1.7)) for name in
+                ("ip_stress_vds", "ip_stress_vgs", "ip_stress_vdg")}
+    core_table = {"stress_vds": entries(("tt vdd=3.465", 1.6))}
+    corners = list(data["corners"])
+    return sheet.absmax_section(sheet.absmax_summary(data, 3.465), data, table, ip_table, core_table, corners,
+                                3.465)
+
+
+def test_absmax_section_names_only_the_source_it_has():
+    text = " ".join(absmax_text(absmax_case()).split())
+    assert "as recorded in build/absmax/absmax.json, which does not name the configuration it ran on" in text
+    assert "1.700 V (assembled IP, run E)" in text and "1.600 V in VDS (core alone, run B)" in text
+    text = " ".join(absmax_text({**absmax_case(), "config": "signoff/ip.toml"}).split())
+    assert "at 3.465 V, on signoff/ip.toml (run of" in text
+    assert "does not name" not in text
+    ip_less = absmax_case()
+    with pytest.raises(DatasheetError):
+        sheet.absmax_section(sheet.absmax_summary(ip_less, 3.465), ip_less, {}, {}, {}, list(ip_less["corners"]),
+                             3.465)

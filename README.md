@@ -27,60 +27,75 @@ transistor-level simulation with the core, the pre-driver and the divider each
 as its extracted layout (capacitance only, parallel fingers merged), joined by
 the ideal top level. The model rows (model_*, oip3) come from the behavioural
 model, fitted in the same run from block simulations on the same netlists, and
-compared there with the whole driver. Each drawn block's own configuration
-adds DRC, LVS and one or more rows on that block alone.
+compared there with the whole driver. The assembled IP has a configuration of
+its own, signoff/ip.toml, which runs DRC, LVS, the LEF check and the rows that
+the wiring between the blocks could break (the tone gain, stress at
+compression, mu with the package varied and the Rf loop) on the whole IP
+extracted flat, at tt and at each row's tightest corner. Each drawn block's own
+configuration adds DRC, LVS and one or more rows on that block alone.
 
 <!-- results begin -->
-From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-21 03:43 UTC (verdict PASS). Rows with mismatch samples or package combinations show the worst at each corner.
+From the run of signoff 1.6c on signoff/pinstack.toml of 2026-12-21 07:17 UTC (verdict PASS). Rows with mismatch samples or package combinations show the worst at each corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| gain | ≥ 12 dB | 21.66 | 20.9 | 24.1 | 23.2 | met |
-| f_high | ≥ 1.2 GHz | 2.939 | 2.464 | 2.829 | 4.023 | met |
-| f_low | ≤ 50 MHz | 24.28 | 19.25 | 21.73 | 34.66 | met |
-| op1db | ≥ 8 dBm | 14.07 | 13.69 | 14.65 | 13.06 | met |
-| k | ≥ 1 | 3.15 | 2.558 | 2.096 | 3.467 | met |
-| mu | ≥ 1 | 1.037 | 1.032 | 1.032 | 1.042 | met |
-| bias_loop | ≥ 45 deg | 81.54 | 82.12 | 81.24 | 80.37 | met |
+| gain | ≥ 12 dB | 21.67 | 20.9 | 24.1 | 23.21 | met |
+| f_high | ≥ 1.2 GHz | 2.927 | 2.456 | 2.82 | 4 | met |
+| f_low | ≤ 50 MHz | 24.28 | 19.25 | 21.72 | 34.66 | met |
+| op1db | ≥ 8 dBm | 14.06 | 13.69 | 14.65 | 13.05 | met |
+| k | ≥ 1 | 3.163 | 2.57 | 2.104 | 3.48 | met |
+| mu | ≥ 1 | 1.034 | 1.03 | 1.03 | 1.04 | met |
+| bias_loop | ≥ 45 deg | 81.41 | 82.03 | 81.12 | 80.22 | met |
 | stress_vds | ≤ 1.8 V | 1.649 | 1.649 | 1.715 | 1.594 | met |
 | stress_vgs | ≤ 1.8 V | 1.186 | 1.235 | 1.244 | 1.06 | met |
-| stress_vdg | ≤ 1.8 V | 1.04 | 0.9162 | 0.9489 | 1.011 | met |
-| iq_trimmed | ≤ 5 % | 0.5543 | 0.4288 | 0.9681 | 0.964 | met |
-| iq_trimmed_mismatch | ≤ 5 % | 1.228 (worst of 20) | 1.03 (worst of 20) | 1.121 (worst of 20) | 1.194 (worst of 20) | met |
-| iq_untrimmed | ≤ 5 % | 8.709 (worst of 20) | 11.16 (worst of 20) | 11.23 (worst of 20) | 7.439 (worst of 20) | missed (stretch) |
+| stress_vdg | ≤ 1.8 V | 1.039 | 0.9162 | 0.9488 | 1.011 | met |
+| iq_trimmed | ≤ 5 % | 0.5543 | 0.4288 | 0.968 | 0.9639 | met |
+| iq_trimmed_mismatch | ≤ 5 % | 1.154 (worst of 20) | 1.123 (worst of 20) | 1.176 (worst of 20) | 1.231 (worst of 20) | met |
+| iq_untrimmed | ≤ 5 % | 6.238 (worst of 20) | 8.797 (worst of 20) | 8.667 (worst of 20) | 6.403 (worst of 20) | missed (stretch) |
 | power | ≤ 330 mW | 246.8 |  |  |  | met |
 | function_typical | ≥ 12 dB | 21.59 |  |  |  | met |
-| function | ≥ 12 dB | 21.59 | 20.82 | 23.98 | 23.09 | met |
-| model_gain | ≤ 0.5 dB | 0.05883 | 0.1216 | 0.05723 | 0.0223 | met |
-| oip3 | ≥ 18 dBm | 23.07 | 22.9 | 24.05 | 22.62 | met (stretch) |
-| nf | ≤ 8 dB | 6.071 | 6.718 | 4.636 | 5.294 | met (stretch) |
+| function | ≥ 12 dB | 21.59 | 20.82 | 23.99 | 23.1 | met |
+| model_gain | ≤ 0.5 dB | 0.05887 | 0.1216 | 0.0572 | 0.02236 | met |
+| oip3 | ≥ 18 dBm | 23.06 | 22.89 | 24.04 | 22.61 | met (stretch) |
+| nf | ≤ 8 dB | 6.071 | 6.719 | 4.636 | 5.294 | met (stretch) |
 | stress_vbs | ≤ 1.95 V | 1.604 | 1.519 | 1.501 | 1.587 | met |
-| powerup_vds | ≤ 1.8 V | 1.45 | 1.526 | 1.599 | 1.4 | met |
+| powerup_vds | ≤ 1.8 V | 1.45 | 1.526 | 1.6 | 1.4 | met |
 | powerup_vgs | ≤ 1.8 V | 0.9945 | 1.034 | 1.051 | 0.9359 | met |
-| powerup_vdg | ≤ 1.8 V | 0.9366 | 0.955 | 0.997 | 0.9124 | met |
+| powerup_vdg | ≤ 1.8 V | 0.9365 | 0.9549 | 0.9968 | 0.9113 | met |
 | powerup_vbs | ≤ 1.95 V | 1.066 | 0.9891 | 0.9793 | 1.164 | met |
 | p1db_trimmed | ≤ 5 % | 0.4693 | 0.4788 | 0.8898 | 1.077 | met |
-| p1db_start | ≤ 1 % | 0.0816 | 0.07695 | 0.1321 | 0.05788 | met |
+| p1db_start | ≤ 1 % | 0.08175 | 0.0771 | 0.1324 | 0.05803 | met |
 | stress_trimmed | ≤ 5 % | 0.5261 | 1.179 | 0.8442 | 1.077 | met |
-| gain_mismatch | ≥ 12 dB | 21.57 (worst of 20) | 20.86 (worst of 20) | 24 (worst of 20) | 23.12 (worst of 20) | met |
-| f_high_mismatch | ≥ 1.2 GHz | 2.925 (worst of 20) | 2.456 (worst of 20) | 2.814 (worst of 20) | 4.013 (worst of 20) | met |
-| f_low_mismatch | ≤ 50 MHz | 24.47 (worst of 20) | 19.41 (worst of 20) | 21.87 (worst of 20) | 34.91 (worst of 20) | met |
-| k_package | ≥ 1 | 3.15 (worst of 4) | 2.558 (worst of 4) | 2.095 (worst of 4) | 3.467 (worst of 4) | met |
-| mu_package | ≥ 1 | 1.007 (worst of 4) | 1.006 (worst of 4) | 1.007 (worst of 4) | 1.009 (worst of 4) | met |
+| gain_mismatch | ≥ 12 dB | 21.62 (worst of 20) | 20.86 (worst of 20) | 24.06 (worst of 20) | 23.16 (worst of 20) | met |
+| f_high_mismatch | ≥ 1.2 GHz | 2.912 (worst of 20) | 2.448 (worst of 20) | 2.803 (worst of 20) | 3.991 (worst of 20) | met |
+| f_low_mismatch | ≤ 50 MHz | 24.42 (worst of 20) | 19.44 (worst of 20) | 21.91 (worst of 20) | 34.92 (worst of 20) | met |
+| k_package | ≥ 1 | 3.162 (worst of 4) | 2.57 (worst of 4) | 2.104 (worst of 4) | 3.48 (worst of 4) | met |
+| mu_package | ≥ 1 | 1.007 (worst of 4) | 1.006 (worst of 4) | 1.006 (worst of 4) | 1.008 (worst of 4) | met |
 | rf_loop | ≥ 45 deg | 94.9 | 103.8 | 96.11 | 78.6 | met |
 | rf_loop_package | ≥ 45 deg | 94.9 (worst of 4) | 103.8 (worst of 4) | 96.11 (worst of 4) | 78.6 (worst of 4) | met |
 | nf_ff_hot | ≤ 8 dB |  |  |  | 7.58 | met (stretch) |
-| flatness | ≤ 1 dB | 0.3051 | 0.5075 | 0.3537 | 0.09708 | met |
-| model_f_high | ≤ 10 % | 1.156 | 0.06759 | 0.9058 | 2.377 | met |
-| model_f_low | ≤ 10 % | 0.5043 | 0.8239 | 0.7163 | 0.8393 | met |
-| model_nf | ≤ 0.5 dB | 0.03831 | 0.04711 | 0.03386 | 0.02578 | met |
+| flatness | ≤ 1 dB | 0.3019 | 0.5048 | 0.3501 | 0.09388 | met |
+| model_f_high | ≤ 10 % | 1.159 | 0.1016 | 0.9015 | 2.293 | met |
+| model_f_low | ≤ 10 % | 0.5007 | 0.8274 | 0.7203 | 0.8334 | met |
+| model_nf | ≤ 0.5 dB | 0.03836 | 0.0472 | 0.03392 | 0.02579 | met |
 | model_trim | ≤ 1 % | 0.05675 | 0.1427 | 0.1335 | 0.06925 | met |
+
+The assembled IP, extracted flat with the wiring between its blocks, from the same run of `make signoff` on signoff/ip.toml (verdict PASS, with DRC, LVS and the LEF check):
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| ip_gain | ≥ 12 dB | 21.57 |  |  |  | met |
+| ip_stress_vds | ≤ 1.8 V | 1.649 |  | 1.715 |  | met |
+| ip_stress_vgs | ≤ 1.8 V | 1.186 |  | 1.244 |  | met |
+| ip_stress_vdg | ≤ 1.8 V | 1.039 |  | 0.9486 |  | met |
+| ip_mu_package | ≥ 1 | 1.007 (worst of 4) | 1.006 (worst of 4) |  |  | met |
+| ip_rf_loop | ≥ 45 deg | 94.9 |  |  | 78.6 | met |
 
 The drawn core alone, from the same run of `make signoff` on signoff/core.toml (verdict PASS, with DRC and LVS):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| stress_vds | ≤ 1.8 V | 1.678 | 1.675 | 1.74 | 1.696 | met |
+| stress_vds | ≤ 1.8 V | 1.678 | 1.675 | 1.74 | 1.695 | met |
 
 The drawn pre-driver alone, from the same run of `make signoff` on signoff/predriver.toml (verdict PASS, with DRC and LVS):
 
@@ -151,16 +166,28 @@ make setup signoff
 make check
 ```
 
-`make check` runs the pytest suite, draws every block from its script in
-`layout/` (`make layout`), and then runs `signoff run` on four configurations
-side by side: `signoff/pinstack.toml` (the whole driver on the three extracted
-blocks), and `signoff/core.toml`, `signoff/predriver.toml` and
-`signoff/divider.toml` (each drawn block alone, with DRC and LVS). Each
-configuration's output is printed whole when it ends, and the open items of
-`signoff/pending` follow the four verdicts. CI runs `.ci/run`, which installs
-what the project uses and then runs `make check`. On 8 cores the whole of
-`make check` took 226 s in the CI run on a clean clone that finished at
-2026-12-21 04:00 UTC, against a budget of 25 minutes.
+`make check` runs the pytest suite, draws every block and the assembled IP
+from their scripts in `layout/` (`make layout`), runs Magic's antenna check on
+each of them (`make antenna`, below), and then runs `signoff run` on five
+configurations side by side: `signoff/pinstack.toml` (the whole driver on the
+three extracted blocks), `signoff/ip.toml` (the assembled IP extracted flat,
+with DRC, LVS and the LEF check), and `signoff/core.toml`,
+`signoff/predriver.toml` and `signoff/divider.toml` (each drawn block alone,
+with DRC and LVS). Each configuration's output is printed whole when it ends,
+and the open items of `signoff/pending` follow the five verdicts.
+
+signoff runs no antenna rules, so `make antenna` stands in with Magic's
+`antennacheck` (layout/antenna.tcl, read by layout/antenna.py). It first draws
+tests/cases/antenna_plate.tcl, minimum gates on large li, metal1 to metal4 and
+MIM plates, and fails unless every one of them is reported and the small and
+diode-tied controls are not. It then fails on any violation, or any log that
+does not show a finished check, on the core, the pre-driver, the divider and
+the IP. Magic's check never looks at poly, which stays in `signoff/pending`.
+
+CI runs `.ci/run`, which installs what the project uses and then runs `make
+check`. On 8 cores the whole of `make check` took 226 s in the CI run on a
+clean clone that finished at 2026-12-21 04:00 UTC, against a budget of 25
+minutes.
 
 `make sim BENCH=p1db CORNER=ss_hot` runs one bench at one corner while
 designing. Longer records run outside CI, each after a whole sign-off run:
@@ -169,8 +196,8 @@ designing. Longer records run outside CI, each after a whole sign-off run:
 |---|---|
 | `make extraction-steps` | the ac bench with each block's extraction added in turn, for the error budget |
 | `make crossings` | block benches and main benches at the crossings of the specification's ranges, written to `doc/crossings.rst` |
-| `make absmax` | the stress sweep carried past compression at 3.465 V, for the absolute maximum input level |
-| `make twotone` | two-tone IM3 of the whole driver on transistors beside the model's, written to `doc/twotone.rst` |
+| `make absmax` | the stress sweep carried past compression at 3.465 V on the assembled IP, for the absolute maximum input level |
+| `make twotone` | two-tone IM3 of the assembled IP on transistors beside the model's, written to `doc/twotone.rst` |
 | `make datasheet` | `doc/datasheet.rst` and its plots, from the last sign-off run and `make absmax` |
 | `make docs` | the results above, the error budget |
 
@@ -191,10 +218,18 @@ failed is on the pending list in `signoff/pending`, which CI prints.
 | `doc/design_review.rst` | faults found in the plan and in the review of the whole driver, their fixes and the runs that cover them |
 | `doc/error_budget.rst` | spread of gain, band edges and quiescent current over corners, crossings and mismatch, schematic against extracted core, and what the trim recovers |
 | `doc/crossings.rst` | every bench at the crossings of the specification's ranges, with every miss |
-| `doc/layout.rst` | the drawn blocks: floorplans, matching, extraction and the deep n-well junction |
+| `doc/layout.rst` | the drawn blocks and the assembled IP: floorplans, pins, the wiring between the blocks and its current densities, matching, extraction and the deep n-well junction |
 | `doc/failure_notes.rst` | each design failure met so far, with its cause and fix |
 
-## Drawn blocks
+## The drawn IP
+
+![The assembled IP with its pins](doc/pinstack_layout.png)
+
+The IP is 1375 x 520 um (0.715 mm2). The core sits in the middle with OUTP and
+OUTN on the top edge, the pre-driver under it with INP and INN on the bottom
+edge, the divider on the left, and the bias cell in the lower right corner with
+IREF and TRIM3..TRIM0 on the right edge. VDD and VSS are metal5 rails down both
+sides.
 
 ![The drawn core](doc/core_layout.png)
 
@@ -204,8 +239,11 @@ failed is on the pending list in `signoff/pending`, which CI prints.
 
 Each block is drawn in Magic from the kit's device generators by its own script
 (`layout/core.tcl` with `layout/core_bias.tcl`, `layout/predriver.tcl`,
-`layout/divider.tcl`, sharing `layout/common.tcl`). `make layout` builds them
-and `make layout-png` draws the pictures. `doc/layout.rst` describes them.
+`layout/divider.tcl`, sharing `layout/common.tcl`), and `layout/pinstack.tcl`
+places them, wires them and puts the pins on the IP's edge. `make layout`
+builds them, the IP's LEF and the extractions, and `make layout-png` draws the
+pictures. `doc/layout.rst` describes them, with the wiring between the blocks
+and its current densities.
 
 What is not built or not met yet is listed, with its reason, in
 `signoff/pending`.
