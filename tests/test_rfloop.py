@@ -307,6 +307,30 @@ def test_break_in_the_flat_core():
     assert probes["n"] == {"x": "xdut.xcore.rfloop1", "v": "v.xdut.xcore.vrfloop1", "i": "i.xdut.xcore.irfloop1"}
 
 
+def test_break_in_the_flat_ip():
+    text, probes = rfloop.break_loops((CASES / "rfloop_ip_flat.spice").read_text(), "pinstack")
+    lines = text.splitlines()
+    assert "x0 rfloop0 outp vss sky130_fd_pr__res_high_po w=5.73 l=5" in lines
+    assert "vrfloop0 rfloop0 xcore_xarmp_feedback dc 0 ac 0" in lines
+    assert "x2 outn rfloop1 vss sky130_fd_pr__res_high_po w=5.73 l=5" in lines
+    assert "vrfloop1 rfloop1 xcore_xarmn_feedback dc 0 ac 0" in lines
+    assert probes["p"] == {"x": "xdut.rfloop0", "v": "v.xdut.vrfloop0", "i": "i.xdut.irfloop0"}
+    assert probes["n"] == {"x": "xdut.rfloop1", "v": "v.xdut.vrfloop1", "i": "i.xdut.irfloop1"}
+
+
+def test_flat_ip_is_not_a_core():
+    with pytest.raises(MeasureError, match="no subcircuit core"):
+        rfloop.break_loops((CASES / "rfloop_ip_flat.spice").read_text())
+    with pytest.raises(MeasureError, match="no instance path"):
+        rfloop.break_loops((CASES / "rfloop_ip_flat.spice").read_text(), "predriver")
+
+
+def test_fixture_of_the_ip_leaves_the_top_level_to_the_netlist():
+    text = rfloop.fixture_text("pinstack")
+    assert ".subckt pinstack" not in text
+    assert "xdut inp inn outp outn" in text
+
+
 def test_control_turns_the_antiphase_arm_back():
     _, probes = rfloop.break_loops((CASES / "rfloop_schematic.spice").read_text())
     steps = rfloop.control(probes)
