@@ -294,28 +294,26 @@ def test_break_in_the_shared_arm_definition():
     }
 
 
-def test_break_in_the_flat_core():
-    text, probes = rfloop.break_loops((CASES / "rfloop_flat.spice").read_text())
+# Rf of arm p is written feedback first in the flat core, and keeps its orientation
+@pytest.mark.parametrize(
+    "case, top, rf_p, rf_n, inside, path",
+    [
+        ("rfloop_flat.spice", "core", "x2 rfloop0 outp vss sky130_fd_pr__res_high_po_5p73 l=5",
+         "x5 outn rfloop1 vss sky130_fd_pr__res_high_po_5p73 l=5", "", "xdut.xcore"),
+        ("rfloop_ip_flat.spice", "pinstack", "x0 rfloop0 outp vss sky130_fd_pr__res_high_po w=5.73 l=5",
+         "x2 outn rfloop1 vss sky130_fd_pr__res_high_po w=5.73 l=5", "xcore_", "xdut"),
+    ],
+)
+def test_break_in_a_flat_extraction(case, top, rf_p, rf_n, inside, path):
+    text, probes = rfloop.break_loops((CASES / case).read_text(), top)
     lines = text.splitlines()
-    # Rf of arm p is written feedback first, and keeps its orientation
-    assert "x2 rfloop0 outp vss sky130_fd_pr__res_high_po_5p73 l=5" in lines
-    assert "vrfloop0 rfloop0 xarmp_feedback dc 0 ac 0" in lines
-    assert "x5 outn rfloop1 vss sky130_fd_pr__res_high_po_5p73 l=5" in lines
-    assert "vrfloop1 rfloop1 xarmn_feedback dc 0 ac 0" in lines
-    assert "c0 xarmp_feedback vss 1.2e-15" in lines
-    assert probes["p"] == {"x": "xdut.xcore.rfloop0", "v": "v.xdut.xcore.vrfloop0", "i": "i.xdut.xcore.irfloop0"}
-    assert probes["n"] == {"x": "xdut.xcore.rfloop1", "v": "v.xdut.xcore.vrfloop1", "i": "i.xdut.xcore.irfloop1"}
-
-
-def test_break_in_the_flat_ip():
-    text, probes = rfloop.break_loops((CASES / "rfloop_ip_flat.spice").read_text(), "pinstack")
-    lines = text.splitlines()
-    assert "x0 rfloop0 outp vss sky130_fd_pr__res_high_po w=5.73 l=5" in lines
-    assert "vrfloop0 rfloop0 xcore_xarmp_feedback dc 0 ac 0" in lines
-    assert "x2 outn rfloop1 vss sky130_fd_pr__res_high_po w=5.73 l=5" in lines
-    assert "vrfloop1 rfloop1 xcore_xarmn_feedback dc 0 ac 0" in lines
-    assert probes["p"] == {"x": "xdut.rfloop0", "v": "v.xdut.vrfloop0", "i": "i.xdut.irfloop0"}
-    assert probes["n"] == {"x": "xdut.rfloop1", "v": "v.xdut.vrfloop1", "i": "i.xdut.irfloop1"}
+    assert rf_p in lines and rf_n in lines
+    assert f"vrfloop0 rfloop0 {inside}xarmp_feedback dc 0 ac 0" in lines
+    assert f"vrfloop1 rfloop1 {inside}xarmn_feedback dc 0 ac 0" in lines
+    assert f"c0 {inside}xarmp_feedback vss 1.2e-15" in lines
+    for arm, number in (("p", 0), ("n", 1)):
+        assert probes[arm] == {"x": f"{path}.rfloop{number}", "v": f"v.{path}.vrfloop{number}",
+                               "i": f"i.{path}.irfloop{number}"}
 
 
 def test_flat_ip_is_not_a_core():
