@@ -7,7 +7,7 @@ BENCH ?= ac
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: setup test signoff check $(SIGNOFF_CONFIGS:%=signoff-%) sim lock docs datasheet schematic-figures extraction-steps crossings absmax twotone layout extract antenna layout-png clean
+.PHONY: setup test signoff check $(SIGNOFF_CONFIGS:%=signoff-%) sim lock docs datasheet schematic-figures extraction-steps crossings absmax twotone enable-cycle layout extract antenna layout-png clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
@@ -88,6 +88,15 @@ absmax: layout
 # assembled IP, with the model's prediction beside them (fitted from the blocks); outside CI, failed
 # runs kept
 TWOTONE_CORNERS ?= tt ff_cold
+# a tone 10 dB below compression through an EN cycle on the assembled IP at tt, for the
+# datasheet's plot; outside CI
+enable-cycle: layout
+	@mkdir -p build/enable
+	rm -rf build/enable/tt
+	signoff sim --out build/enable/tt benches/enable_cycle.toml enable_cycle --corner tt --samples 0 \
+	  > build/enable/tt.log 2>&1; echo "exit $$?" >> build/enable/tt.log
+	@grep -q "^exit 0$$" build/enable/tt.log || { tail -5 build/enable/tt.log; exit 1; }
+
 twotone: layout
 	@mkdir -p build/twotone/model
 	@for corner in $(TWOTONE_CORNERS); do \
@@ -116,7 +125,7 @@ layout: $(foreach cell,$(CELLS),build/layout/$(cell).gds build/layout/$(cell).ex
 
 extract: $(foreach cell,$(CELLS),build/layout/$(cell).extracted.spice)
 
-build/layout/core.gds: layout/core_bias.tcl
+build/layout/core.gds: layout/core_bias.tcl layout/core_enable.tcl
 
 # the IP places the blocks as built, from their saved cells
 build/layout/pinstack.gds: $(BLOCKS:%=build/layout/%.gds)

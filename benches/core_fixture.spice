@@ -33,6 +33,10 @@ xtail tail vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2250 l=1 nf=450
 + pd='2*int((450+1)/2)*(2250/450+0.29)' ps='2*int((450+2)/2)*(2250/450+0.29)'
 vtail tail 0 0.74
 
+* EN through 1 kohm from the board supply
+een endrive 0 board 0 1
+ren endrive en 1k
+
 * chokes, Q of 30 at 1 GHz
 vchokep board chokep 0
 lchokep chokep chokep_l 1u
@@ -53,4 +57,4 @@ lbondn outn loadn {lbond}
 rloadp loadp board 50
 rloadn loadn board 50
 
-xcore inp inn outp outn vg2 vg3 iref trim3 trim2 trim1 trim0 vbn vdd 0 core
+xcore inp inn outp outn vg2 vg3 iref trim3 trim2 trim1 trim0 vbn en ent ensb vdd 0 core

@@ -24,6 +24,14 @@ rtrim2 trimdrive2 trim2 1k
 rtrim1 trimdrive1 trim1 1k
 rtrim0 trimdrive0 trim0 1k
 
+* EN through 1 kohm, following the board supply. It starts at en_start (1 is high) and
+* flips at en_toggle1 and back at en_toggle2; the defaults keep it still.
+.param en_start=1 en_toggle1=1 en_toggle2=2 en_edge=5n
+ven enlevel 0 pwl(0 {en_start} {en_toggle1} {en_start} {en_toggle1+en_edge} {1-en_start}
++ {en_toggle2} {1-en_start} {en_toggle2+en_edge} {en_start})
+ben endrive 0 v = v(board)*v(enlevel)
+ren endrive en 1k
+
 * chokes, Q of 30 at 1 GHz
 vchokep board chokep 0
 lchokep chokep chokep_l 1u
@@ -40,4 +48,4 @@ cpadn outn 0 {cpad}
 lbondp outp loadp {lbond}
 lbondn outn loadn {lbond}
 
-xdut inp inn outp outn iref trim3 trim2 trim1 trim0 vdd 0 pinstack
+xdut inp inn outp outn iref trim3 trim2 trim1 trim0 en vdd 0 pinstack

@@ -28,13 +28,13 @@ NOISE_REFERENCE_K = 290.0
 # The block top keeps the pre-driver's outputs and the core's inputs apart, so each
 # block can be driven and loaded on its own while the other blocks still bias it.
 BLOCK_TOP = """
-.subckt pinstack_block inp inn outp outn iref trim3 trim2 trim1 trim0 vdd vss drivep driven corep coren
-xpredriver inp inn drivep driven vcm vbn vdd vss predriver
+.subckt pinstack_block inp inn outp outn iref trim3 trim2 trim1 trim0 en vdd vss drivep driven corep coren
+xpredriver inp inn drivep driven vcm vbn ent ensb vdd vss predriver
 xdivider vg3 vg2 vcm vdd vss divider
-xcore corep coren outp outn vg2 vg3 iref trim3 trim2 trim1 trim0 vbn vdd vss core
+xcore corep coren outp outn vg2 vg3 iref trim3 trim2 trim1 trim0 vbn en ent ensb vdd vss core
 .ends pinstack_block
 """
-BLOCK_PLACEMENT = "xdut inp inn outp outn iref trim3 trim2 trim1 trim0 vdd 0 drivep driven corep coren pinstack_block"
+BLOCK_PLACEMENT = "xdut inp inn outp outn iref trim3 trim2 trim1 trim0 en vdd 0 drivep driven corep coren pinstack_block"
 
 
 # Deck text
@@ -102,23 +102,7 @@ alter etrim0 gain = $&trim_bit0
 
 
 def deck(header, title, fixture, extra, control):
-    return "\n".join([
-        f"* pinstack model: {title}",
-        f'.include "{header}"',
-        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        fixture,
-        *extra,
-        *deck_text.run_params(header),
-        (ROOT / "benches" / "trim.spice").read_text(),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        *control,
-        ".endc",
-        ".end",
-        "",
-    ])
+    return deck_text.command_deck(f"pinstack model: {title}", header, fixture, extra, control)
 
 
 def predriver_sp(header):

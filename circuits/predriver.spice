@@ -1,6 +1,6 @@
 * pinstack pre-driver
 
-.subckt predriver inp inn outp outn vcm vbn vdd vss
+.subckt predriver inp inn outp outn vcm vbn ent ensb vdd vss
 .param wp=1000 nfp=100 lp=0.5
 .param wt=2250 nft=450 lt=1
 
@@ -38,7 +38,27 @@ Xrdp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=15.66 m=8  $ 120 ohm load
 Xrdn vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=15.66 m=8  $ 120 ohm load
 
 * tail
-Xmt tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wt} l={lt} nf={nft}    $ 22.5 mA, 225 x vbn diode
+Xmt tail vbt vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wt} l={lt} nf={nft}    $ 22.5 mA, 225 x vbn diode
 + ad='int((nft+1)/2)*wt/nft*0.29' as='int((nft+2)/2)*wt/nft*0.29'
 + pd='2*int((nft+1)/2)*(wt/nft+0.29)' ps='2*int((nft+2)/2)*(wt/nft+0.29)'
+
+* Tail enable. The tail's gate charges from vbn through 2 kohm, a time constant near
+* 20 ns, while the Rb bypass holds the M1 gates. It discharges at 15 uA, so that the
+* 1.35 V rise of the output common mode on EN falling takes about 0.3 us and pushes no
+* more into the M1 gates than the bias follower and its sink can take. The gate charge
+* comes from vbn, so the stack's mirrors hold their gates while it flows.
+Xentp entb ent vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
++ ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)'
+Xentn entb ent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad='1*0.29' as='1*0.29' pd='2*(1+0.29)' ps='2*(1+0.29)'
+Xson vbn ent ramp vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2
++ ad='1*4*0.29' as='2*4*0.29' pd='2*1*(4+0.29)' ps='2*2*(4+0.29)'
+Xrt ramp vbt vss sky130_fd_pr__res_high_po w=0.35 l=2          $ 2 kohm
+Xsoff vbt entb discharge vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
++ ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)'
+Xmdis discharge vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 nf=1    $ 15 uA, 0.15 of the vbn diode
++ ad='1.5*0.29' as='1.5*0.29' pd='2*(1.5+0.29)' ps='2*(1.5+0.29)'
+* clamp once the stack is off, so that the tail's subthreshold current ends with it
+Xclamp vbt ensb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
++ ad='2*0.29' as='2*0.29' pd='2*(2+0.29)' ps='2*(2+0.29)'
 .ends predriver

@@ -239,8 +239,8 @@ Review of the drawn core, the model and the datasheet
 The landed design was then read as netlists, layout scripts, extraction and
 waveforms, CI was rerun on a clean clone, and held-out runs were made on the
 extracted core. Every binding row held. D1 to D4 and D8 were fixed while the
-pre-driver and divider were drawn, and D9 when the IP was assembled. D5 to D7
-belong to the enable mode, which is not built yet.
+pre-driver and divider were drawn, D9 when the IP was assembled, and D5 to D7
+when the enable mode was built.
 
 .. list-table::
    :header-rows: 1
@@ -290,22 +290,41 @@ belong to the enable mode, which is not built yet.
        3 to 10 mA, and pulling nrep to VSS puts vg2 across the replica's M2
        slice.
      - serious
-     - Standby opens the follower's drain, pulls vb1 low and switches the
-       mirrors at their output gates.
-     - the enable mode's standby and transition rows, not built yet
+     - Standby opens the follower's drain, pulls vb1 low, switches the npd
+       and nfol mirrors at their output gates, pulls the PMOS mirror's gate to
+       VDD and keeps the vbn diode on. nrep is tied to vg2, and 5 uA trickles
+       hold n1 of each arm and the replica's middle node, which leakage alone
+       lifts to within a few tens of millivolts of vg2 (up to 1.87 V at
+       3.465 V). In the run of `make signoff` of 2026-12-21 09:52 UTC the
+       standby current is 0.246 to 0.381 mA and no 1.8 V device passes
+       1.517 V in standby at 3.465 V.
+     - rows standby_current and standby_vds, _vgs, _vdg, _vbs of
+       signoff/pinstack.toml; ip_standby_current of signoff/ip.toml
    * - D6
      - The pre-driver tail's step reaches the M1 gates through Cc on both
        enable edges (VGS1 about 1.7 V falling, VDG1 about 2.6 V rising).
      - serious
-     - Stack first on rising, tail first on falling, with g1 held or the step
-       ramped.
-     - the enable mode's standby and transition rows, not built yet
+     - The sequencer brings the stack up first and the tail 0.12 to 0.19 us
+       later, and on EN falling ramps the tail down before the stack goes off
+       0.29 to 0.48 us later. A 40 um switch across each Rb holds the M1 gates
+       on the bias follower while the tail moves, the tail's gate discharges
+       at a constant 15 uA, and a 0.9 mA sink keeps the follower conducting on
+       EN falling. Through an EN cycle at 3.465 V no 1.8 V device passes
+       1.693 V with the input idle or 1.695 V with it at 1-dB compression (run
+       of 09:52). The planted fault that takes both enables straight from EN
+       gives 2.046 V of VGS at ss_hot and is caught.
+     - rows enable_* and enable_rf_* of signoff/pinstack.toml and ip_enable_*
+       of signoff/ip.toml; fault tests/faults/enable_unordered.patch
    * - D7
      - M3's gate charge pulls g3 and n2 down about 0.6 V for about 50 ns when
        the stack turns on.
      - serious
-     - The RF path is enabled at least 3 R3 (C3 + Cgd3) after the stack.
-     - the enable mode's standby and transition rows, not built yet
+     - The Rb bypass stays closed, and keeps most of the RF drive off the M1
+       gates, until 0.31 to 0.56 us after EN rises, well after the stack's
+       current is up. The stress through EN cycles at compression is read over
+       the whole transition.
+     - rows enable_rf_vds, _vgs, _vdg and turn_on of signoff/pinstack.toml;
+       ip_enable_rf_* and ip_turn_on of signoff/ip.toml
    * - D8
      - A circuit fault that patches only a drawn block's schematic never
        reaches the extracted netlist, so the faults check fails.

@@ -414,3 +414,69 @@ run with only those capacitors taken out of the netlist gave 2.930 GHz. The
 capacitance across Rf lifts the feedback at high frequency. The risers now
 climb from the middle of the output buses, clear of Rf, and pass under the
 gate-bias lines on metal4, which gives 2.927 GHz.
+
+Tail step through Cc on EN falling
+----------------------------------
+
+The first enable circuit switched the pre-driver tail's gate to vss through
+20 kohm and held the stack on for 0.25 us after it. At tt the output common
+mode rose 1.35 V in about 70 ns, most of it while the gate was still above
+threshold, and Cc pushed g1 up 0.4 V. The output-stage current reached 166 mA,
+the drains fell to 2.34 V, and the replica loop pulled nrep down to 0.1 V,
+which put 1.90 V across the replica's M2 slice (scratch EN-cycle transient on
+the schematic). Closing a 8 um switch across Rb alone did not help, because
+the bias follower can only sink the 0.4 mA of its own sink. The tail's gate
+now discharges at a constant 15 uA, the Rb bypass is 40 um wide, and a 0.9 mA
+sink on vb1 is switched in from EN falling until the stack goes off. The
+current now peaks at about 50 mA on EN falling.
+
+Pre-driver tail charge drawn from vbn
+-------------------------------------
+
+On EN rising the tail's 7 pF gate charges from vbn, and through 12 kohm it drew
+up to 100 uA, as much as IREF. vbn dipped, the npd and nfol mirrors followed
+it, and the replica loop pulled nrep down to 0.47 V. The mirrors' output gates
+now sit behind transmission gates with 0.6 pF hold capacitors, which open while
+the tail's gate charges and close again before the Rb bypass opens. With vbn
+out of the stack's path the tail's resistor could drop to 2 kohm, which brought
+the turn-on at ss_hot from 0.86 to 0.64 us on the schematic.
+
+Inner nodes floating up in standby
+----------------------------------
+
+With the stack off and no current, n1 settles where M1's and M2's leakages
+balance, within a few tens of millivolts of vg2. An operating point with EN low
+at 3.465 V put n1 at 1.77 to 1.87 V and nstack at 1.76 to 1.94 V over the four
+corners, past 1.8 V across M1 and the replica's M1 slice. A 1 uA trickle took
+n1 down to 1.42 to 1.59 V. Each arm and the replica now have a 5 uA trickle
+from a vbn mirror, switched in by the standby signal, and nrep is tied to vg2.
+
+Replica charge after a fast stack turn-off
+------------------------------------------
+
+With a 12 um vb1 pull-down the stack turned off in about 50 ns, but the PMOS
+mirror kept delivering current while its 20 pF gate drifted up through its
+diode, about 16 pC, into nrep after the replica was off. nrep reached the
+clamp's 3.05 V and clamp 2 lifted nstack to 2.2 V, over 1.8 V across the
+replica's M1 slice. A 4 um PMOS now pulls the mirror's gate to VDD with the
+stack.
+
+Supply held up after EN falls
+-----------------------------
+
+Turn-off first took 1.05 us at ss_hot and 3.465 V, because the supply current
+stayed near 0.4 mA for half a microsecond after the stack was off. The 'late'
+RC node fell slowly through mid-supply and held the inverter after it in its
+crowbar region. That node is now reset by a switch as soon as the tail enable
+falls, and the first inverters after both RC nodes are 4 um long.
+
+Power-up with EN tied high
+--------------------------
+
+With EN following VDD, the sequencer enabled the stack from the start of the
+ramp, but below about 2 V the mirrors' NMOS pass switches could not carry vbn.
+The pre-driver's outputs, with its tail still off, rose with VDD and carried
+the M1 gates up through Cc and the closed Rb bypass, to 2.23 V of VGS on M1 at
+ss_hot (powerup bench). A supply detector (an NMOS diode and a PMOS threshold,
+about 2 V) now keeps the IP in standby until VDD has passed it, and the pass
+switches are transmission gates. The power-up peak is back to 1.64 V.

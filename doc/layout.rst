@@ -73,7 +73,8 @@ The core sits in the middle with its outputs on the top edge. Its Cc arrays
 take their inputs on their bottom edges, so the pre-driver sits under the
 stacks on the core's axis, with its two outputs on its top edge facing them.
 The divider and its decap sit on the left, and the bias cell fills the core's
-lower right corner, so the reference and trim pins leave on the right edge.
+lower right corner, so the reference, trim and enable pins leave on the right
+edge.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +93,10 @@ lower right corner, so the reference and trim pins leave on the right edge.
      - 4
    * - IREF, TRIM3 to TRIM0
      - right, on the bias cell's east pins
+     - metal4
+     - 1
+   * - EN
+     - right, 23 um above TRIM3
      - metal4
      - 1
    * - VSS
@@ -124,6 +129,12 @@ outputs, which leave on the opposite edge, and both runs are exact mirror
 images. In the IP's extraction drivep carries 2681 fF and driven 2695 fF,
 against 2638 and 2645 fF for the same nets in the pre-driver's and the core's
 own extractions, so the pair adds 43 and 50 fF.
+
+The enable sequencer's two outputs for the pre-driver, the tail enable (ent)
+and the stack-off signal (ensb), leave the core on metal4 at the edge of its
+sequencer area, level with the pre-driver's ports on its right edge, so the IP
+joins each pair with a 2 um bridge. EN enters on metal4 at the right edge and
+reaches the core's en port under both rails.
 
 vg3 and vg2 leave the divider on metal5 at its top edge, through breaks in
 its vss strip, and run along the IP's top edge to the core's gate-bias lines,
@@ -246,6 +257,35 @@ right edge, where the IP's vdd rail joins it.
 
 The vss bus under the arrays is metal3 and metal4, 6 um each, out to both of
 the core's edges, where the IP's vss rails take the stacks' current.
+
+Enable mode
+~~~~~~~~~~~
+
+The enable sequencer (layout/core_enable.tcl) is a cell of its own, 71 x 161 um,
+placed upside down between the pre-driver and the bias cell so that its supply
+straps face the core's vss bus and vdd track above it. Its three delay
+resistors stand in a strip along its west side, its two MIM pairs over its 55
+transistors, and its pins are on metal4 only, so the core routes over it on
+metal5. Its east pins (en, ens, track, trackb, sink) cross the bias cell's drop
+channel on metal3, level with the bias cell's own pins, and its west pins
+(ent, ensb, hold) run up a channel beside the pre-driver. hold, ensb and vbn
+run along a metal3 corridor under the pre-driver's drive pair to the Rb
+bypasses and the n1 trickles.
+
+Each Rb bypass (40/0.5 um, four fingers) sits under its arm's g1 wire beside
+Rb, its drains straight up into g1. In the core's flat extraction it adds 0.2
+and 0.6 fF of g1p and g1n to vss (340.35 and 340.78 fF against 340.14 and
+340.20 fF before) and 4.2 fF of g1 to vb1 from its own interleaved strips, 6 to
+7 fF in all against about 3.7 pF on each node. The n1 trickle switches sit at the end of
+the M1 rows, and the n1 buses are extended on metal2 to them only. The bias
+cell's 16 new devices share its west column with the old follower, sink and
+mirror-output devices, and the two 0.6 pF hold capacitors of the mirror gates
+sit over the lower rows of the PMOS mirror array.
+
+In the pre-driver the tail's gate feed now carries vbt, and the seven devices
+that switch and ramp it sit in one row above the left end of outn, more than
+8 um from it and from the pair. Their ent and ensb ports are on the block's
+right edge. The new wiring adds 0.06 fF to gp and 0.014 fF to each output.
 
 Matching
 ~~~~~~~~

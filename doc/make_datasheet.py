@@ -38,6 +38,7 @@ RUN = ROOT / "build" / "signoff" / "pinstack"
 CORE_RUN = ROOT / "build" / "signoff" / "core"
 IP_RUN = ROOT / "build" / "signoff" / "ip"
 ABSMAX = ROOT / "build" / "absmax" / "absmax.json"
+ENABLE_CYCLE = ROOT / "build" / "enable" / "tt" / "spec" / "enable_cycle" / "tt" / "enable_cycle.txt"
 CONFIG = "signoff/pinstack.toml"
 CORE_CONFIG = "signoff/core.toml"
 IP_CONFIG = "signoff/ip.toml"
@@ -47,7 +48,7 @@ BLOCKS = [("C", "predriver", "pre-driver alone"), ("D", "divider", "divider alon
 DOC = ROOT / "doc"
 PIN_MAP = "pinstack_layout.png"
 TYPICAL = "tt"
-GAP_KINDS = ("model", "absmax")
+GAP_KINDS = ("model", "absmax", "enable")
 ABSMAX_FREQUENCIES = (("1e9", "1 GHz"), ("5e7", "50 MHz"))
 STACK = ("m1p", "m2p", "m3p")
 FIGURE_SIZE = (6.4, 4.0)
@@ -97,7 +98,39 @@ LABELS = {
     "ip_stress_vdg": "Peak VDG of any 1.8 V device at compression",
     "ip_mu_package": "Smallest mu, 1 MHz to 20 GHz",
     "ip_rf_loop": "Phase margin of each arm's Rf-Cfb loop",
+    "standby_current": "Supply current in standby (EN low)",
+    "turn_on": "Turn-on time from EN rising",
+    "turn_off": "Turn-off time from EN falling",
+    "standby_vds": "Peak VDS of any 1.8 V device in standby",
+    "standby_vgs": "Peak VGS of any 1.8 V device in standby",
+    "standby_vdg": "Peak VDG of any 1.8 V device in standby",
+    "standby_vbs": "Peak VBS of any 1.8 V device in standby",
+    "enable_vds": "Peak VDS of any 1.8 V device through an EN cycle, input idle",
+    "enable_vgs": "Peak VGS of any 1.8 V device through an EN cycle, input idle",
+    "enable_vdg": "Peak VDG of any 1.8 V device through an EN cycle, input idle",
+    "enable_vbs": "Peak VBS of any 1.8 V device through an EN cycle, input idle",
+    "enable_rf_vds": "Peak VDS of any 1.8 V device through an EN cycle at compression",
+    "enable_rf_vgs": "Peak VGS of any 1.8 V device through an EN cycle at compression",
+    "enable_rf_vdg": "Peak VDG of any 1.8 V device through an EN cycle at compression",
+    "enable_rf_vbs": "Peak VBS of any 1.8 V device through an EN cycle at compression",
+    "powerup_standby_vds": "Peak VDS of any 1.8 V device at power-up with EN low",
+    "powerup_standby_vgs": "Peak VGS of any 1.8 V device at power-up with EN low",
+    "powerup_standby_vdg": "Peak VDG of any 1.8 V device at power-up with EN low",
+    "powerup_standby_vbs": "Peak VBS of any 1.8 V device at power-up with EN low",
+    "ip_standby_current": "Supply current in standby (EN low)",
+    "ip_turn_on": "Turn-on time from EN rising",
+    "ip_turn_off": "Turn-off time from EN falling",
+    "ip_enable_vds": "Peak VDS of any 1.8 V device through an EN cycle, input idle",
+    "ip_enable_vgs": "Peak VGS of any 1.8 V device through an EN cycle, input idle",
+    "ip_enable_vdg": "Peak VDG of any 1.8 V device through an EN cycle, input idle",
+    "ip_enable_rf_vds": "Peak VDS of any 1.8 V device through an EN cycle at compression",
+    "ip_enable_rf_vgs": "Peak VGS of any 1.8 V device through an EN cycle at compression",
+    "ip_enable_rf_vdg": "Peak VDG of any 1.8 V device through an EN cycle at compression",
 }
+ENABLE_ROWS = (("turn_on", "ip_turn_on", "Turn-on, EN rising to the trimmed current (1 %) and the final gain (0.5 dB)"),
+               ("turn_off", "ip_turn_off", "Turn-off, EN falling to within 10 % of the standby current"),
+               ("standby_current", "ip_standby_current", "Supply current with EN low"))
+ENABLE_EDGES = (200e-9, 1.6e-6)
 
 PARAMETERS = {"lbond": ("bond wire", "nH", 1e-9), "cpad": ("pad", "fF", 1e-15)}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -1088,6 +1121,102 @@ def model_section(model_rows, report, gaps):
     return "\n".join(lines) + "\n"
 
 
+# Enable mode
+
+STANDBY_NODES = (("n1p", "n1 (p arm)"), ("n2p", "n2 (p arm)"), ("nstack", "replica middle"), ("nrep", "nrep"))
+
+
+def standby_nodes(run, corners, vdd):
+    """Each inner node at the standby operating point and at the end of the standby transient, by corner."""
+    body = []
+    for corner in corners:
+        folder = run_folder(run, "standby", corner, f"_vdd_{vdd:g}")
+        printed = command_figures(folder / "run.log")
+        read = command_figures(folder / "post.log")
+        cells = [corner]
+        for node, _ in STANDBY_NODES:
+            try:
+                cells.append(f"{float(printed[f'op_{node}_v']):.3f} / {float(read[f'{node}_end_v']):.3f}")
+            except (KeyError, ValueError):
+                raise DatasheetError(f"{relative(folder)} lacks the standby level of {node}") from None
+        body.append(cells)
+    return list_table(["Corner"] + [f"{label} (V)" for _, label in STANDBY_NODES], body)
+
+
+def enable_section(table, ip_table, corners, cycle_plot, nodes_table, vdd):
+    body = []
+    for name, ip_name, words in ENABLE_ROWS:
+        entries = table.get(name)
+        if not entries:
+            raise DatasheetError(f"row {name} has no value")
+        low, middle, high, _ = spread(entries)
+        ip_entries = ip_table.get(ip_name, [])
+        assembled = ", ".join(f"{entry.value:.3g} ({entry.where})" for entry in ip_entries) or "not run"
+        body.append([words, number(low), number(middle), number(high), entries[0].unit, assembled])
+    table_text = list_table(["Parameter", "Min", "Typ", "Max", "Unit", "Assembled IP, run E"], body,
+                            widths=[40, 7, 7, 7, 5, 34])
+    figure = ""
+    if cycle_plot:
+        figure = f"""
+.. figure:: {cycle_plot}
+   :width: 80%
+
+   Output-stage current and output amplitude through an EN cycle with a
+   1 GHz tone 10 dB below compression, on the assembled IP at tt (make
+   enable-cycle). EN falls at 0.2 us and rises at 1.6 us.
+"""
+    return f"""{heading("Enable and standby")}
+EN is a CMOS input referred to VDD, and high is on. A time-division duplex
+remote unit drops EN for every receive slot. In standby the pre-driver tail,
+the stack bias and the trim mirror are off and the divider stays on, so the
+outputs rest at VDD through their chokes and the upper gates hold their bias.
+On EN rising the stack comes up first and the pre-driver tail follows after a
+delay, and on EN falling the tail ramps down before the stack turns off. The
+supply detector keeps the IP in standby until VDD has passed about 2 V, so
+EN may be tied high at power-up.
+
+Min, typical and max are over the corners of run A ({", ".join(corners)}).
+Turn-on starts from the standby operating point and turn-off from the trimmed
+operating point. The stress of every 1.8 V device in standby, through EN
+cycles with the input idle and at 1-dB compression, and at power-up with EN
+low is listed under Electrical characteristics.
+
+{table_text}
+
+With the stack off, leakage alone would lift n1 to within a few tens of
+millivolts of vg2. A 5 uA trickle holds n1 of each arm and the replica's middle
+node, n2 settles on the same current, and nrep is tied to vg2. The table gives
+each node at {vdd:g} V as the operating point with EN low finds it, and then at
+the end of a 10 us transient after EN falls (standby bench of run A). The two
+agree to the millivolt, and no node moves by more than 0.01 mV in the
+transient's last microsecond.
+
+{nodes_table}
+{figure}"""
+
+
+def plot_enable(path):
+    time, vectors = read_wrdata(path, "time")
+    for name in ("vout", "stage"):
+        if name not in vectors:
+            raise DatasheetError(f"{relative(path)} has no vector {name}")
+    period = 5e-9
+    count = int((time[-1] - time[0]) / period * (1 + 1e-9))
+    ends, current = measure.window_means(time, vectors["stage"], time[0], period, count)
+    amplitude = [abs(measure.fundamental(time, vectors["vout"], 1e9, end, 5)) for end in ends]
+    figure, (current_axes, amplitude_axes) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True)
+    current_axes.plot(ends * 1e6, current * 1e3)
+    amplitude_axes.plot(ends * 1e6, amplitude)
+    current_axes.set_ylabel("Stage current (mA)")
+    amplitude_axes.set_ylabel("Output amplitude (V)")
+    amplitude_axes.set_xlabel("Time (us)")
+    for axes in (current_axes, amplitude_axes):
+        for edge in ENABLE_EDGES:
+            axes.axvline(edge * 1e6, color="grey", linestyle=":")
+        axes.grid(True, alpha=0.3)
+    return save(figure, "datasheet_enable.png")
+
+
 # Plots
 
 def corner_colors(corners):
@@ -1281,6 +1410,12 @@ def datasheet(gaps):
     else:
         gaps.missing("absmax", f"{relative(ABSMAX)} is missing; run 'make absmax' first")
 
+    cycle_plot = None
+    if ENABLE_CYCLE.exists():
+        cycle_plot = plot_enable(ENABLE_CYCLE).name
+    else:
+        gaps.missing("enable", f"{relative(ENABLE_CYCLE)} is missing; run 'make enable-cycle' first")
+
     colors = corner_colors(corners)
     plots = [plot_gain(RUN, corners, colors), plot_compression(RUN, config, corners, colors),
              plot_stability(RUN, corners, colors), plot_shares(RUN, config, corners),
@@ -1343,6 +1478,7 @@ def datasheet(gaps):
         ["Output choke, per arm, Q of 30 at 1 GHz", "", "1", "", "uH"],
         ["Source impedance, per input", "", "50", "", "ohm"],
         ["Output-stage current, trimmed", "", "40", "", "mA"],
+        ["EN, driven rail to rail through 1 kohm with 5 ns edges", "0", "", f"{max(supplies):g}", "V"],
     ])
 
     return f"""pinstack datasheet
@@ -1357,8 +1493,9 @@ Generated by doc/make_datasheet.py from these signoff runs:
 {heading("Description")}
 {description}
 
-The IP comes with no RTL and no OpenROAD flow, because it holds no logic (the
-trim code is a static pin).
+The IP comes with no RTL and no OpenROAD flow, because it holds no clocked
+logic. The trim code is a static pin, and the enable sequencer is a few gates
+around RC delays, drawn as transistors and simulated with the analog circuit.
 
 {heading("Block diagram and pins")}
 ::
@@ -1386,9 +1523,10 @@ corner.
 
 The outputs are open drains. Each is fed from VDD by its choke, and the
 modulator's 50 ohm arms return to VDD, so the terminations carry no DC. The
-trim pins take CMOS levels to VDD.
+trim pins and EN take CMOS levels to VDD.
 
 {trim_section(records, corners, procedure)}
+{enable_section(table, ip_table, corners, cycle_plot, standby_nodes(RUN, corners, max(supplies)), max(supplies))}
 {heading("Electrical characteristics")}
 Each row gives the least and greatest value over the corners, and over the
 mismatch samples or package cases where the row has them. Typ is the value at
@@ -1477,7 +1615,7 @@ scripts by make layout and are never committed.
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="make_datasheet.py")
     parser.add_argument("--allow-missing", default="", metavar="KINDS",
-                        help="comma-separated kinds (model, absmax) written as 'not run' instead of failing")
+                        help="comma-separated kinds (model, absmax, enable) written as 'not run' instead of failing")
     options = parser.parse_args(argv)
     try:
         gaps = Gaps([kind for kind in options.allow_missing.split(",") if kind])

@@ -330,6 +330,43 @@ parasitics costs what was not split further.
 """
 
 
+def enable_budget(table):
+    """Standby current and both transition times at each corner, against their budgets."""
+    names = [("Standby supply current (mA)", "standby_current", 0.5),
+             ("Turn-on, EN rising (us)", "turn_on", 1.0),
+             ("Turn-off, EN falling (us)", "turn_off", 1.0)]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", *(f"     - {corner}" for corner in CORNERS),
+             "     - Budget"]
+    for label, row, budget in names:
+        lines.append(f"   * - {label}")
+        for corner in CORNERS:
+            lines.append(f"     - {corner_figure(table, row, corner, 'the run'):.3g}")
+        lines.append(f"     - {budget:g}")
+    standby = {corner: corner_figure(table, "standby_current", corner, "the run") for corner in CORNERS}
+    low, high = min(standby, key=standby.get), max(standby, key=standby.get)
+    return f"""Standby and transitions
+-----------------------
+
+The standby current is the supply current of the IP and its output stage over
+the last microsecond of a 10 us transient after EN falls. It runs from
+{standby[low]:.3f} mA ({low}) to {standby[high]:.3f} mA ({high}) against 0.5 mA.
+Most of it is the divider's 40-unit string, about VDD over 12 kohm (0.28 mA at
+3.3 V by hand from the netlist's nominal resistance), which the standby keeps on
+so that the upper gates hold their bias. The rest is the three 5 uA trickles
+that hold the inner stack nodes, the supply detector's two branches of a few
+microamps each, and leakage. IREF is sunk from outside and costs no VDD current.
+
+{chr(10).join(lines)}
+
+Turn-on is set by the sequencer's delays (the tail enable 0.12 to 0.19 us after
+EN rising, the Rb bypass opening 0.31 to 0.56 us after it, on the schematic)
+and by the replica loop's settling to 1 % once the bypass opens. Turn-off is the
+0.29 to 0.48 us delay from EN falling to the stack, during which the tail's gate
+ramps down, and then the stack's own fall. Both delays come from poly resistors
+and MIM capacitors, so they are longest at ss_hot, with high resistors at 85 C.
+"""
+
+
 def error_budget(table, run_name):
     records = iq_records()
     current_lines = [".. list-table::", "   :header-rows: 1", "",
@@ -389,6 +426,7 @@ sample is trimmed to its own code before it is measured.
 
 {crossing_section(table)}
 {comparison_section(table)}
+{enable_budget(table)}
 Quiescent current
 -----------------
 

@@ -68,6 +68,30 @@ proc port_at {name layer x1 y1 x2 y2} {
 
 # via stacks
 
+# a square pad, and vias with their landing pads
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    square m1 $x $y 0.16
+    square m2 $x $y 0.16
+    square via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.19
+    square m3 $x $y 0.25
+    square via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.25
+    square m4 $x $y 0.25
+    square via3 $x $y 0.16
+}
+
+
 # metal1 up to metal4, centred on (x, y)
 proc stack14 {x y} {
     rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]

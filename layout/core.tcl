@@ -5,7 +5,11 @@ source layout/common.tcl
 snap internal
 drc off
 
-set port_order {inp inn outp outn vg2 vg3 iref trim3 trim2 trim1 trim0 vbn vdd vss}
+set port_order {inp inn outp outn vg2 vg3 iref trim3 trim2 trim1 trim0 vbn en ent ensb vdd vss}
+
+# The bias cell is drawn first, for its device procedures, which the standby switches
+# of the arms use too.
+source layout/core_bias.tcl
 
 # stack unit: nf fingers of 5 um around the origin, with its gate fingers joined in
 # a metal1 ring, drains (odd columns) on an upper metal2 stripe and sources (even
@@ -440,6 +444,117 @@ proc draw_arm {arm} {
 draw_arm p
 draw_arm n
 
+# Standby switches of the arms. Each Rb bypass sits under its arm's g1 wire beside Rb:
+# its drains rise straight into the wire, its sources run to Rb's vb1 end on metal2,
+# and its gate drops on metal2 to the hold line below the vss bus.
+set hold_drop {}
+foreach arm {p n} {
+    set s [expr {$arm eq "p" ? -1 : 1}]
+    set name xsrb_$arm
+    set x [expr {$s * 120.0}]
+    ::core_bias::mos $name sky130_fd_pr__nfet_g5v0d10v5 10 0.5 4 $x -7.0
+    set strips [lmap j {0 1 2 3 4} {::core_bias::strip_x $name $j}]
+
+    # drains to g1
+    foreach j {1 3} {
+        via1 [lindex $strips $j] -4.5
+    }
+    rect m2 [expr {[lindex $strips 1] - 0.16}] -4.66 [expr {[lindex $strips 3] + 0.16}] -4.34
+    via2 $x -4.5
+    via3 $x -4.5
+    rect m4 [expr {$x - 0.25}] -4.75 [expr {$x + 0.25}] 0.5
+
+    # sources to vb1
+    foreach j {0 2 4} {
+        via1 [lindex $strips $j] -9.5
+    }
+    set outer [expr {$s > 0 ? [lindex $strips 4] : [lindex $strips 0]}]
+    set xv [expr {$s * 113.5}]
+    set xb [expr {$s * 112.0}]
+    rect m2 [expr {$outer + $s * 0.16}] -9.7 $xv -9.3
+    rect m2 [expr {$xv - 0.2}] -9.7 [expr {$xv + 0.2}] 7.4
+    rect m2 $xb 7.0 $xv 7.4
+
+    # gate, out on the side away from Rb
+    set y [::core_bias::gate_y $name]
+    set exit [expr {$s > 0 ? [::core_bias::edge $name e] + 0.4 : [::core_bias::edge $name w] - 0.4}]
+    set first [expr {[lindex $strips 0] + 0.165}]
+    set last [expr {[lindex $strips 4] - 0.165}]
+    rect m1 [expr {min($first, $exit)}] [expr {$y - 0.115}] [expr {max($last, $exit)}] [expr {$y + 0.115}]
+    via1 $exit $y
+    dict set hold_drop $arm [list $exit $y]
+
+    # guard ring down to the vss bus
+    set y [::core_bias::ring_y $name]
+    via1 $x $y
+    rect m2 [expr {$x - 0.2}] -15.2 [expr {$x + 0.2}] $y
+    via2 $x -15.0
+}
+
+# Standby trickle of each n1, right of the M1 row between the g1n and g2n buses: the
+# switches on the n1 buses above, their sinks below. ensb and vbn come up from the
+# corridor below the vss bus on metal2 and spread on metal3.
+set trickle_x {p 67.5 n 76.5}
+foreach arm {p n} {
+    set x [dict get $trickle_x $arm]
+    ::core_bias::mos xsn1_$arm sky130_fd_pr__nfet_g5v0d10v5 1 0.5 1 $x 3.99
+    ::core_bias::mos xntrickle_$arm sky130_fd_pr__nfet_g5v0d10v5 1 2 1 [expr {$x + 0.5}] -1.2
+}
+set ensb_feed 82.5
+set vbn_feed 81.5
+foreach {arm bus} [list p [dict get $n1_bus A] n [dict get $n1_bus B]] {
+    set switch xsn1_$arm
+    set sink xntrickle_$arm
+    set drain [::core_bias::strip_x $switch 1]
+    set source [::core_bias::strip_x $switch 0]
+    set sink_drain [::core_bias::strip_x $sink 0]
+    set sink_source [::core_bias::strip_x $sink 1]
+
+    # n1 bus out to the switch's drain
+    lassign $bus ya yb
+    rect m2 $row_end $ya [expr {$drain + 0.16}] $yb
+    via1 $drain 4.24
+    rect m2 [expr {$drain - 0.16}] 4.24 [expr {$drain + 0.16}] $ya
+
+    # switch source down to the sink's drain
+    via1 $source 3.74
+    via1 $sink_drain -0.95
+    rect m2 $sink_drain 3.58 $source 3.9
+    rect m2 [expr {$sink_drain - 0.16}] -0.95 [expr {$sink_drain + 0.16}] 3.9
+
+    # gates: ensb and vbn on metal3, out on the east side
+    foreach device [list $switch $sink] {
+        set y [::core_bias::gate_y $device]
+        set exit [expr {[::core_bias::edge $device e] + 0.4}]
+        set first [expr {[::core_bias::strip_x $device 0] + [::core_bias::pitch $device] / 2.0 \
+            - [::core_bias::get $device l] / 2.0 + 0.02}]
+        rect m1 $first [expr {$y - 0.115}] $exit [expr {$y + 0.115}]
+        via1 $exit $y
+        via2 $exit $y
+    }
+
+    # sink source and both guard rings to the vss line under the row
+    via1 $sink_source -1.45
+    rect m2 [expr {$sink_source - 0.16}] -2.66 [expr {$sink_source + 0.16}] -1.45
+    foreach device [list $switch $sink] {
+        set xr [::core_bias::get $device x]
+        set yr [::core_bias::ring_y $device]
+        via1 $xr $yr
+        rect m2 [expr {$xr - 0.16}] -2.66 [expr {$xr + 0.16}] $yr
+    }
+}
+rect m3 [expr {[::core_bias::edge xsn1_p e] + 0.15}] 4.515 [expr {$ensb_feed + 0.25}] 5.015
+rect m3 [expr {[::core_bias::edge xntrickle_p e] + 0.15}] -0.675 [expr {$vbn_feed + 0.25}] -0.175
+rect m3 [expr {$ensb_feed - 0.25}] -3.0 [expr {$ensb_feed + 0.25}] 5.015
+rect m3 [expr {$vbn_feed - 0.25}] -3.0 [expr {$vbn_feed + 0.25}] -0.175
+via2 $ensb_feed -2.75
+via2 $vbn_feed -2.75
+set trickle_vss 80.5
+rect m2 [expr {[::core_bias::get xsn1_p x] - 0.16}] -2.82 [expr {$trickle_vss + 0.16}] -2.5
+rect m2 [expr {$trickle_vss - 0.16}] -9.0 [expr {$trickle_vss + 0.16}] -2.5
+via2 $trickle_vss -8.75
+rect m3 [expr {$trickle_vss - 0.25}] -9.0 84.5 -8.5
+
 # Outputs up the middle to the top edge, from their buses' own metal5, under the
 # gate-bias lines on metal4. A riser over Rf and its feedback node put 5 fF across
 # Rf, which took 2 % off the upper band edge.
@@ -464,37 +579,37 @@ rect m5 -93.3 $ya -91.7 [expr {$r2_top + 0.8}]
 rect m5 -96.8 [expr {$r2_top - 0.8}] 96.8 [expr {$r2_top + 0.8}]
 rect m5 -99.8 [expr {$r3_top - 0.8}] 99.8 [expr {$r3_top + 0.8}]
 
-# bias cell
-source layout/core_bias.tcl
-
 # bias cell in the lower right corner, below the n arm's Cc, so the pre-driver can sit
-# under the stacks with its outputs facing the Cc inputs. Its west pins face a
-# channel beside the pre-driver, and its east pins (iref, trim, vbn) lie on the
-# core's right edge.
+# under the stacks with its outputs facing the Cc inputs. Its west pins face the drop
+# channel and the enable sequencer beside the pre-driver, and its east pins (iref,
+# trim, vbn) lie on the core's right edge.
 load core_bias
 select top cell
 lassign [box values] bx1 by1 bx2 by2
-set bias_w [expr {($bx2 - $bx1) / 200.0}]
-set bias_h [expr {($by2 - $by1) / 200.0}]
-set bias_x [expr {432.14 - $bias_w}]
+set bias_x [expr {432.14 - $bx2 / 200.0}]
 set bias_top -60.0
-set bias_y [expr {$bias_top - $bias_h}]
+set bias_y [expr {$bias_top - $by2 / 200.0}]
 load core
 place_cell core_bias xbias $bias_x $bias_y
-proc bias_pin {name} {
-    global bias_x bias_y
-    load core_bias
+# a pin of a placed child cell, in um of the child's own coordinates
+proc child_pin {child name} {
+    load $child
     select top cell
     set whole [box values]
     findlabel $name
-    lassign [box values] x1 y1 x2 y2
+    set found [box values]
     select clear
     load core
-    if {[list $x1 $y1 $x2 $y2] eq $whole} {
-        error "core_bias has no pin $name"
+    if {$found eq $whole} {
+        error "$child has no pin $name"
     }
-    return [list [expr {$bias_x + $x1 / 200.0}] [expr {$bias_y + $y1 / 200.0}] \
-                [expr {$bias_x + $x2 / 200.0}] [expr {$bias_y + $y2 / 200.0}]]
+    return [lmap value $found {expr {$value / 200.0}}]
+}
+
+proc bias_pin {name} {
+    global bias_x bias_y
+    lassign [child_pin core_bias $name] x1 y1 x2 y2
+    return [list [expr {$bias_x + $x1}] [expr {$bias_y + $y1}] [expr {$bias_x + $x2}] [expr {$bias_y + $y2}]]
 }
 # Each drop runs down on metal4 to its own metal3 track under the vss bus, along
 # the track to its turn, down on metal4 to its pin's height, and into the pin on
@@ -520,6 +635,143 @@ dict for {net ytop} $drop_top {
     rect via3 [expr {$px1 - 0.8}] [expr {$y - 0.16}] [expr {$px1 - 0.48}] [expr {$y + 0.16}]
     rect m4 [expr {$px1 - 0.85}] [expr {$y - 0.25}] [expr {$px1 + 0.5}] [expr {$y + 0.25}]
 }
+
+# Enable sequencer between the pre-driver and the bias cell, upside down so that its
+# supply straps face the vss bus and the vdd track above it. Its west pins face the
+# pre-driver and its east pins the bias cell's west pins, which are drawn at the same
+# heights.
+source layout/core_enable.tcl
+::core_enable::draw
+set enable_x 165.0
+set enable_top -64.0
+load core
+place_cell core_enable xenable $enable_x $enable_top v
+proc enable_pin {name} {
+    global enable_x enable_top
+    lassign [child_pin core_enable $name] x1 y1 x2 y2
+    return [list [expr {$enable_x + $x1}] [expr {$enable_top - $y2}] [expr {$enable_x + $x2}] [expr {$enable_top - $y1}]]
+}
+proc centre_y {pin} {
+    return [expr {([lindex $pin 1] + [lindex $pin 3]) / 2.0}]
+}
+
+# into a bias pin on metal4 from a metal3 run ending at its west edge
+proc bias_entry {pin y} {
+    set px1 [lindex $pin 0]
+    rect via3 [expr {$px1 - 0.8}] [expr {$y - 0.16}] [expr {$px1 - 0.48}] [expr {$y + 0.16}]
+    rect m4 [expr {$px1 - 0.85}] [expr {$y - 0.25}] [expr {$px1 + 0.5}] [expr {$y + 0.25}]
+}
+
+# east pins straight across the drop channel on metal3
+set enable_east [expr {$enable_x + 70.92}]
+foreach net {trackb track ens sink} {
+    lassign [enable_pin $net] ex1 ey1 ex2 ey2
+    set bias [bias_pin $net]
+    set y [centre_y $bias]
+    if {abs([centre_y [list $ex1 $ey1 $ex2 $ey2]] - $y) > 0.01} {
+        error "core_bias pin $net is not level with core_enable's"
+    }
+    rect m4 $ex1 $ey1 [expr {$enable_east + 1.45}] $ey2
+    via3_at [expr {$enable_east + 1.0}] $y
+    rect m3 [expr {$enable_east + 0.75}] [expr {$y - 0.25}] [expr {[lindex $bias 0] - 0.4}] [expr {$y + 0.25}]
+    bias_entry $bias $y
+}
+
+# west pins: ent up to its port beside the pre-driver's, ensb up past its port to the
+# corridor above, hold to the corridor on metal3
+set hold_x 159.8
+set ent_x 161.3
+set ensb_x 162.9
+set west_via 164.4
+set corridor {vbn -40.0 ensb -41.5 hold -43.0}
+set predriver_ent {-58.4 -56.8}
+set predriver_ensb {-61.6 -60.0}
+set port_x 158.5
+foreach {net x} [list hold $hold_x ent $ent_x] {
+    lassign [enable_pin $net] ex1 ey1 ex2 ey2
+    set y [expr {($ey1 + $ey2) / 2.0}]
+    rect m4 [expr {$west_via - 0.4}] $ey1 $ex2 $ey2
+    via3_at $west_via $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$west_via + 0.25}] [expr {$y + 0.25}]
+}
+lassign $predriver_ent ya yb
+set y [expr {($ya + $yb) / 2.0}]
+lassign [enable_pin ent] ex1 ey1 ex2 ey2
+rect m3 [expr {$ent_x - 0.25}] [expr {($ey1 + $ey2) / 2.0 - 0.25}] [expr {$ent_x + 0.25}] [expr {$y + 0.25}]
+via3_at $ent_x $y
+rect m4 $port_x $ya [expr {$ent_x + 0.25}] $yb
+set ent_port [list $port_x $ya [expr {$ent_x + 0.25}] $yb]
+
+lassign [enable_pin ensb] ex1 ey1 ex2 ey2
+rect m4 [expr {$ensb_x - 0.25}] $ey1 $ex2 $ey2
+rect m4 [expr {$ensb_x - 0.25}] $ey1 [expr {$ensb_x + 0.25}] [expr {[dict get $corridor ensb] + 0.25}]
+lassign $predriver_ensb ya yb
+rect m4 $port_x $ya [expr {$ensb_x + 0.25}] $yb
+set ensb_port [list $port_x $ya [expr {$ensb_x + 0.25}] $yb]
+via3_at $ensb_x [dict get $corridor ensb]
+
+lassign [enable_pin hold] ex1 ey1 ex2 ey2
+rect m3 [expr {$hold_x - 0.25}] [expr {($ey1 + $ey2) / 2.0}] [expr {$hold_x + 0.25}] [dict get $corridor hold]
+
+# Corridor between the pre-driver and the vss bus, a few um below the IP's drive run so
+# that the drive lines see little of it: hold out to both Rb bypasses, ensb and vbn out
+# to the n1 trickles and over to the bias cell's top west pins, which they reach on
+# metal2 under the drop channel's metal3.
+set reach {vbn {81.5 257.4} ensb {82.5 258.2} hold {-122.975 159.8}}
+dict for {net ends} $reach {
+    set y [dict get $corridor $net]
+    lassign $ends xa xb
+    rect m3 [expr {$xa - 0.25}] [expr {$y - 0.25}] [expr {$xb + 0.25}] [expr {$y + 0.25}]
+}
+foreach arm {p n} {
+    lassign [dict get $hold_drop $arm] x y
+    rect m2 [expr {$x - 0.2}] [dict get $corridor hold] [expr {$x + 0.2}] $y
+    via2 $x [dict get $corridor hold]
+}
+foreach {net x} [list ensb $ensb_feed vbn $vbn_feed] {
+    set y [dict get $corridor $net]
+    rect m2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] -2.75
+    via2 $x $y
+}
+foreach {net label} {ensb ensb vbn vbn_arms} {
+    set x [lindex [dict get $reach $net] 1]
+    set bias [bias_pin $label]
+    set y [centre_y $bias]
+    rect m2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [dict get $corridor $net]
+    via2 $x [dict get $corridor $net]
+    via2 $x $y
+    rect m3 $x [expr {$y - 0.25}] [expr {[lindex $bias 0] - 0.4}] [expr {$y + 0.25}]
+    bias_entry $bias $y
+}
+
+# en from the core's right edge over the bias cell's top on metal5, down beside the
+# sequencer's east edge
+set en_y -58.5
+set en_drop [expr {$enable_east + 1.6}]
+lassign [enable_pin en] ex1 ey1 ex2 ey2
+set y [expr {($ey1 + $ey2) / 2.0}]
+via45 429.3 $en_y
+rect m5 [expr {$en_drop - 0.8}] [expr {$en_y - 0.8}] 430.1 [expr {$en_y + 0.8}]
+rect m5 [expr {$en_drop - 0.8}] [expr {$y - 0.8}] [expr {$en_drop + 0.8}] [expr {$en_y + 0.8}]
+via45 $en_drop $y
+rect m4 $ex1 $ey1 $en_drop $ey2
+rect m4 428.5 [expr {$en_y - 0.5}] 432.14 [expr {$en_y + 0.5}]
+set en_port [list 430.64 [expr {$en_y - 0.5}] 432.14 [expr {$en_y + 0.5}]]
+
+# supplies from above: vss straight down from the bus onto the top strap, vdd from its
+# track over the vss strap on metal5 onto the strap below it
+set vss_feed 190.0
+set vdd_feed 220.0
+lassign [enable_pin vss] ex1 ey1 ex2 ey2
+rect m4 [expr {$vss_feed - 1.0}] [expr {($ey1 + $ey2) / 2.0}] [expr {$vss_feed + 1.0}] -16.0
+lassign [enable_pin vdd] ex1 ey1 ex2 ey2
+set y [expr {($ey1 + $ey2) / 2.0}]
+set yt [dict get $tracks vdd]
+rect via3 [expr {$vdd_feed - 0.8}] [expr {$yt - 0.8}] [expr {$vdd_feed + 0.8}] [expr {$yt + 0.8}]
+rect m4 [expr {$vdd_feed - 1.0}] -58.0 [expr {$vdd_feed + 1.0}] [expr {$yt + 1.0}]
+via45 $vdd_feed -58.0
+rect m5 [expr {$vdd_feed - 0.8}] $y [expr {$vdd_feed + 0.8}] -58.0
+via45 $vdd_feed $y
 
 # supplies: vss on metal3 under everything, vdd on metal5, both down to the bias on metal5
 set vss_bus [list -20.0 -14.0]
@@ -577,6 +829,9 @@ foreach name {iref trim3 trim2 trim1 trim0 vbn} {
     rect m4 $x1 $y1 $x2 $y2
     port_at $name m4 $x1 $y1 $x2 $y2
 }
+port_at en m4 {*}$en_port
+port_at ent m4 {*}$ent_port
+port_at ensb m4 {*}$ensb_port
 foreach {name layer bus} [list \
         g1p m1 $g1p_bus g2p m1 $g2p_bus g3p m1 $g3p_bus \
         g1n m1 $g1n_bus g2n m1 $g2n_bus g3n m1 $g3n_bus \
@@ -584,6 +839,12 @@ foreach {name layer bus} [list \
         n2p m2 $n2_low n2n m2 $n2_b \
         vb1 m4 $vb1_track nstack m4 $nstack_track nrep m4 $nrep_track] {
     label_at $name $layer 40.0 [lindex $bus 0] 41.0 [lindex $bus 1]
+}
+set y [dict get $corridor hold]
+label_at hold m3 100.0 [expr {$y - 0.25}] 101.0 [expr {$y + 0.25}]
+foreach net {trackb track ens sink} {
+    set y [centre_y [bias_pin $net]]
+    label_at $net m3 245.0 [expr {$y - 0.25}] 246.0 [expr {$y + 0.25}]
 }
 
 save_layout core

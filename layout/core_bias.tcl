@@ -1,12 +1,16 @@
-# pinstack core bias cell: reference, mirrors, trim and the replica loop's follower
+# pinstack core bias cell: reference, mirrors, trim, the replica loop's follower and the
+# standby switches
 # Sourced by core.tcl, which places it. Draws core_bias in memory and leaves it loaded
-# as the edit cell. Coordinates are in um from the lower left corner, and the pins that
-# face the stacks sit on the west edge.
+# as the edit cell. Coordinates are in um, from an origin on the bottom edge just west of
+# the device column, so the standby lines and the west pins lie at negative x.
 
 namespace eval ::core_bias {
     variable lines {}
     variable cells {}
     variable devices {}
+    variable west_edge 0.0
+    variable column_top 0.0
+    variable column_pfet 0
 }
 
 # painting
@@ -20,10 +24,6 @@ proc ::core_bias::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc ::core_bias::square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 proc ::core_bias::hwire {layer x1 x2 y width} {
     set half [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -35,22 +35,10 @@ proc ::core_bias::vwire {layer x y1 y2 width} {
 }
 
 # vias with their landing pads
-proc ::core_bias::via1 {x y} {
-    square m1 $x $y 0.16
-    square m2 $x $y 0.16
-    square via1 $x $y 0.13
-}
-
-proc ::core_bias::via2 {x y} {
-    square m2 $x $y 0.19
-    square m3 $x $y 0.25
-    square via2 $x $y 0.14
-}
-
-proc ::core_bias::via3 {x y} {
-    square m3 $x $y 0.25
-    square m4 $x $y 0.25
-    square via3 $x $y 0.16
+proc ::core_bias::via4 {x y} {
+    square m4 $x $y 0.8
+    square m5 $x $y 0.8
+    square via4 $x $y 0.59
 }
 
 proc ::core_bias::pin {name layer x1 y1 x2 y2} {
@@ -146,6 +134,30 @@ proc ::core_bias::get {name key} {
 # guard ring whose centre line lies 0.33 (nfet) or 0.475 (pfet) inside the cell.
 proc ::core_bias::mos {name device w l nf x y} {
     place $name $device [list w $w l $l nf $nf viagb 100] $x $y
+}
+
+# A device of the west column, its ring against the column's east edge, centred at y or
+# stacked on the last one: 2 um between two n-wells, 1.6 um from an n-well to a p-tap.
+proc ::core_bias::west_mos {name device w l nf {y ""}} {
+    variable west_edge
+    variable column_top
+    variable column_pfet
+    set pfet [string match *pfet* $device]
+    if {$pfet} {
+        set ring 2.29
+        set height [expr {$w + 2.97}]
+    } else {
+        set ring 1.99
+        set height [expr {$w + 2.58}]
+    }
+    if {$y eq ""} {
+        set gap [expr {$pfet && $column_pfet ? 2.0 : 1.6}]
+        set y [expr {$column_top + $gap + $height / 2.0}]
+    }
+    set half [expr {($nf * ($l + 0.29) + $ring) / 2.0}]
+    mos $name $device $w $l $nf [expr {$west_edge - $half - 0.005}] $y
+    set column_top [lindex [get $name bbox] 3]
+    set column_pfet $pfet
 }
 
 proc ::core_bias::pitch {name} {
@@ -333,6 +345,21 @@ namespace eval ::core_bias {
         line trim$bit [expr {$ar + 27.35}]
     }
     line vbn [expr {$ar + 26.05}]
+    line vbnpd_east [expr {$ar + 26.05}]
+
+    # Standby lines west of the device column. Nets that share a line's place lie in
+    # separate stretches of it: the hold nodes and the local nets on the first, the
+    # switch gates on the others. The west pins sit beyond them.
+    set west_edge [expr {[line_x w_vbn] - 1.2}]
+    set standby_x [dict create local 1.0 ensb -0.6 track -2.2 trackb -3.8 ens -5.4]
+    foreach net {vbnfol followd vbnpd sinkr trickle} {
+        line $net [dict get $standby_x local]
+    }
+    foreach net {ensb track trackb ens} {
+        line $net [dict get $standby_x $net]
+    }
+    line sink [dict get $standby_x ens]
+    set west -7.0
 
     # PMOS mirror: one 40/4 finger per unit, 3 x 19 units inside a ring of
     # dummies. Letters: d xpd, b xpbase, 0 to 3 the trim bits, x dummy. Every
@@ -384,6 +411,7 @@ namespace eval ::core_bias {
         ntap_v $x $tap_ys
     }
 
+    set gate_lines {}
     for {set r 0} {$r < $rows} {incr r} {
         set row [lindex $pattern $r]
         set y [expr {$ay + $gap + $unit_h / 2.0 + $r * $row_pitch}]
@@ -414,6 +442,7 @@ namespace eval ::core_bias {
 
         # gate line and one track for each drain net, over every active row
         to_line [expr {$first_active - 0.2}] $gate_y e_vbp
+        dict set gate_lines $r [list $gate_y [expr {$first_active - 0.2}]]
         set k 0
         foreach net $tracks {
             set track_y [expr {$y - 3.0 + $k}]
@@ -472,21 +501,21 @@ namespace eval ::core_bias {
     foreach offset {-32.79 -0.73 31.33} {
         vwire m4 [expr {$centre + $offset}] [expr {$plate_top - 0.2}] $nrep_y 0.52
     }
-    up e_nrep $nrep_y 0.0 1.0
-    up w_nrep $nrep_y 0.0 1.0
-    pin nrep m4 0.0 [expr {$nrep_y - 0.5}] 1.0 [expr {$nrep_y + 0.5}]
+    up e_nrep $nrep_y $west 1.0
+    up w_nrep $nrep_y $west 1.0
+    pin nrep m4 $west [expr {$nrep_y - 0.5}] [expr {$west + 1.0}] [expr {$nrep_y + 0.5}]
 
     set vb1_y [expr {$plate_bottom - 1.65}]
     vwire m4 [expr {$cb1_x - 0.73}] [expr {$vb1_y - 0.25}] [expr {$plate_bottom + 0.2}] 0.52
     up w_vb1 $vb1_y [expr {$cb1_x - 0.73}]
-    hwire m4 0.0 [line_x w_vb1] $vb1_y 0.5
-    pin vb1 m4 0.0 [expr {$vb1_y - 0.25}] 1.0 [expr {$vb1_y + 0.25}]
+    hwire m4 $west [line_x w_vb1] $vb1_y 0.5
+    pin vb1 m4 $west [expr {$vb1_y - 0.25}] [expr {$west + 1.0}] [expr {$vb1_y + 0.25}]
 
     set nstack_y [expr {$vb1_y - 1.4}]
     vwire m4 $cst_x [expr {$nstack_y - 0.25}] [expr {$cst_y - 10.5}] 0.52
     up w_nstack $nstack_y $cst_x
-    hwire m4 0.0 [line_x w_nstack] $nstack_y 0.5
-    pin nstack m4 0.0 [expr {$nstack_y - 0.25}] 1.0 [expr {$nstack_y + 0.25}]
+    hwire m4 $west [line_x w_nstack] $nstack_y 0.5
+    pin nstack m4 $west [expr {$nstack_y - 0.25}] [expr {$west + 1.0}] [expr {$nstack_y + 0.25}]
 
     set vbn_y [expr {$ay + 27.0}]
     vwire m4 [expr {$cvbn_x - 0.73}] [expr {$vbn_y - 0.25}] [expr {$plate_bottom + 0.2}] 0.52
@@ -494,32 +523,155 @@ namespace eval ::core_bias {
     drop vbn $vbn_y
     pin vbn m4 [expr {$east_x - 1.0}] [expr {$vbn_y - 0.25}] $east_x [expr {$vbn_y + 0.25}]
 
-    # west column: follower, its sink and the two clamps
-    set west_edge [expr {[line_x w_vbn] - 1.2}]
-    mos xnfol sky130_fd_pr__nfet_g5v0d10v5 5 1 8 [expr {$west_edge - 6.16}] [expr {$ay + 22.0}]
+    # West column, from the bottom: the follower sink's gate switches, the follower and
+    # its drain switch, the clamps, the NMOS mirror's gate switches, then the standby
+    # pull-downs and holds.
+    set column_top [expr {$ay + 0.4}]
+    west_mos xsnfoloff sky130_fd_pr__nfet_g5v0d10v5 1 0.5 1
+    ring xsnfoloff w_vss
+    strap xsnfoloff 0 w_vss
+    strap xsnfoloff 1 vbnfol
+    gate xsnfoloff ensb
+
+    west_mos xsnfol sky130_fd_pr__nfet_g5v0d10v5 2 0.5 1
+    ring xsnfol w_vss
+    strap xsnfol 0 vbnfol
+    strap xsnfol 1 w_vbn
+    gate xsnfol track
+
+    west_mos xsnfolp sky130_fd_pr__pfet_g5v0d10v5 2 0.5 1
+    ring xsnfolp w_vdd
+    strap xsnfolp 0 vbnfol
+    strap xsnfolp 1 w_vbn
+    gate xsnfolp trackb
+
+    west_mos xnfol sky130_fd_pr__nfet_g5v0d10v5 5 1 8
     ring xnfol w_vss
     strap xnfol 0 w_vss
     strap xnfol 1 w_vb1
-    gate xnfol w_vbn
+    gate xnfol vbnfol
 
-    mos xnfollow sky130_fd_pr__nfet_g5v0d10v5 5 0.5 8 [expr {$west_edge - 4.16}] [expr {$ay + 37.0}]
+    west_mos xnfollow sky130_fd_pr__nfet_g5v0d10v5 5 0.5 8
     ring xnfollow w_vss
     strap xnfollow 0 w_vb1
-    strap xnfollow 1 w_vdd
+    strap xnfollow 1 followd
     gate xnfollow w_nrep
 
-    mos xpclamps sky130_fd_pr__pfet_g5v0d10v5 10 0.5 12 [expr {$west_edge - 5.885}] [expr {$ay + 54.0}]
+    west_mos xsfollow sky130_fd_pr__pfet_g5v0d10v5 10 0.5 2
+    ring xsfollow w_vdd
+    strap xsfollow 0 w_vdd
+    strap xsfollow 1 followd
+    gate xsfollow ensb
+
+    west_mos xpclamps sky130_fd_pr__pfet_g5v0d10v5 10 0.5 12
     ring xpclamps w_vdd
     strap xpclamps 0 w_nrep
     strap xpclamps 1 w_nstack
     gate xpclamps w_nstack
 
     # its own n-well, on nrep
-    mos xpclampg sky130_fd_pr__pfet_g5v0d10v5 10 0.5 2 [expr {$west_edge - 1.935}] [expr {$ay + 77.0}]
+    west_mos xpclampg sky130_fd_pr__pfet_g5v0d10v5 10 0.5 2
     ring xpclampg w_nrep
     strap xpclampg 0 w_nrep
     strap xpclampg 1 w_vss
     gate xpclampg w_vg2
+
+    west_mos xsnpdoff sky130_fd_pr__nfet_g5v0d10v5 1 0.5 1
+    ring xsnpdoff w_vss
+    strap xsnpdoff 0 w_vss
+    strap xsnpdoff 1 vbnpd
+    gate xsnpdoff ensb
+
+    west_mos xsnpd sky130_fd_pr__nfet_g5v0d10v5 2 0.5 1
+    ring xsnpd w_vss
+    strap xsnpd 0 vbnpd
+    strap xsnpd 1 w_vbn
+    gate xsnpd track
+
+    west_mos xsnpdp sky130_fd_pr__pfet_g5v0d10v5 2 0.5 1
+    ring xsnpdp w_vdd
+    strap xsnpdp 0 vbnpd
+    strap xsnpdp 1 w_vbn
+    gate xsnpdp trackb
+
+    west_mos xsvb1 sky130_fd_pr__nfet_g5v0d10v5 6 0.5 2
+    ring xsvb1 w_vss
+    strap xsvb1 0 w_vss
+    strap xsvb1 1 w_vb1
+    gate xsvb1 ensb
+
+    west_mos xssink sky130_fd_pr__nfet_g5v0d10v5 4 0.5 1
+    ring xssink w_vss
+    strap xssink 0 sinkr
+    strap xssink 1 w_vb1
+    gate xssink sink
+
+    # vbp pull-up, its drain strap on the gate line of the middle row
+    lassign [dict get $gate_lines 2] row_y row_x
+    west_mos xsvbp sky130_fd_pr__pfet_g5v0d10v5 4 0.5 1 [expr {$row_y - 1.0}]
+    ring xsvbp w_vdd
+    strap xsvbp 0 w_vdd
+    gate xsvbp ens
+    via1 [strip_x xsvbp 1] $row_y
+    hwire m2 [strip_x xsvbp 1] $row_x $row_y 0.32
+
+    set y [expr {$column_top + 1.6 + 5.91}]
+    place xrsink sky130_fd_pr__res_high_po_5p73 {l 6 viagb 100} [expr {$west_edge - 3.7}] $y
+    set column_top [lindex [get xrsink bbox] 3]
+    set column_pfet 0
+    ring xrsink w_vss
+    head xrsink bottom sinkr
+    head xrsink top w_vss
+
+    west_mos xsnrep sky130_fd_pr__pfet_g5v0d10v5 2 0.5 1
+    ring xsnrep w_vdd
+    strap xsnrep 0 w_nrep
+    strap xsnrep 1 w_vg2
+    gate xsnrep ens
+
+    west_mos xsnstack sky130_fd_pr__nfet_g5v0d10v5 1 0.5 1
+    ring xsnstack w_vss
+    strap xsnstack 0 trickle
+    strap xsnstack 1 w_nstack
+    gate xsnstack ensb
+
+    west_mos xntrickle sky130_fd_pr__nfet_g5v0d10v5 1 2 1
+    ring xntrickle w_vss
+    strap xntrickle 0 w_vss
+    strap xntrickle 1 trickle
+    gate xntrickle w_vbn
+
+    # Hold caps of the two mirror gates over the array's lower rows, where metal3 and
+    # metal4 are free. Their bottom plates join the vss line.
+    foreach {net cap y tap} {vbnfol xcvbnfol 36.7 29.5 vbnpd xcvbnpd 94.7 92.0} {
+        place $cap sky130_fd_pr__cap_mim_m3_1 {w 17 l 17} [expr {$ax + 13.93}] [expr {$ay + $y}]
+        lassign [get $cap bbox] x1 y1 x2 y2
+        rect m3 [line_x w_vss] [expr {$y1 + 1.0}] $x1 [expr {$y2 - 1.0}]
+        up $net [expr {$ay + $tap}] [expr {$x1 + 1.0}]
+    }
+
+    # vbnpd to xnpd's gate on metal5, over the metal4 of vbn and the pins
+    set y [expr {$ay + 92.0}]
+    set x [expr {$ax + 1.0}]
+    set target [line_x vbnpd_east]
+    via4 $x $y
+    hwire m5 $x [expr {$target + 0.8}] $y 1.6
+    vwire m5 $target [expr {$ay + 23.0}] [expr {$y + 0.8}] 1.6
+    via4 $target [expr {$ay + 23.0}]
+    drop vbnpd_east [expr {$ay + 23.0}]
+
+    # Standby pins. ensb comes down from the corridor above to the top corner, and the
+    # others are level with the sequencer's east pins as core.tcl places it.
+    foreach {net y} {ensb 216.6 track 177.05 trackb 183.05 ens 163.05 sink 125.05} {
+        up $net [expr {$ay + $y}] $west
+        pin $net m4 $west [expr {$ay + $y - 0.25}] [expr {$west + 1.0}] [expr {$ay + $y + 0.25}]
+    }
+
+    # vbn for the arms' trickle sinks, a plain label that core.tcl finds
+    set y [expr {$ay + 213.0}]
+    up w_vbn $y $west
+    rect m4 $west [expr {$y - 0.25}] [expr {$west + 1.0}] [expr {$y + 0.25}]
+    label vbn_arms c m4
 
     # east column: NMOS mirror and reference
     set east [expr {$ar + 20.625}]
@@ -529,15 +681,15 @@ namespace eval ::core_bias {
     strap xncasc 1 e_vbp
     line vg2_drop [expr {$ar + 27.35}]
     set vg2_y [gate xncasc vg2_drop]
-    up vg2_drop [expr {$vg2_y + 0.7}] 0.0
+    up vg2_drop [expr {$vg2_y + 0.7}] $west
     drop w_vg2 [expr {$vg2_y + 0.7}]
-    pin vg2 m4 0.0 [expr {$vg2_y + 0.45}] 1.0 [expr {$vg2_y + 0.95}]
+    pin vg2 m4 $west [expr {$vg2_y + 0.45}] [expr {$west + 1.0}] [expr {$vg2_y + 0.95}]
 
     mos xnpd sky130_fd_pr__nfet_g5v0d10v5 5.2 1 5 $east [expr {$ay + 17.0}]
     ring xnpd e_vss
     strap xnpd 0 e_vss
     strap xnpd 1 e_npd
-    gate xnpd vbn
+    gate xnpd vbnpd_east
 
     mos xnref sky130_fd_pr__nfet_g5v0d10v5 5 1 2 $east [expr {$ay + 27.0}]
     ring xnref e_vss
@@ -596,11 +748,11 @@ namespace eval ::core_bias {
 
     # supply pins
     set vss_y [expr {$ay + 147.0}]
-    up w_vss $vss_y 0.0 1.0
-    pin vss m4 0.0 [expr {$vss_y - 0.5}] 1.0 [expr {$vss_y + 0.5}]
+    up w_vss $vss_y $west 1.0
+    pin vss m4 $west [expr {$vss_y - 0.5}] [expr {$west + 1.0}] [expr {$vss_y + 0.5}]
     set vdd_y [expr {$ay + 152.0}]
-    up w_vdd $vdd_y 0.0 1.0
-    pin vdd m4 0.0 [expr {$vdd_y - 0.5}] 1.0 [expr {$vdd_y + 0.5}]
+    up w_vdd $vdd_y $west 1.0
+    pin vdd m4 $west [expr {$vdd_y - 0.5}] [expr {$west + 1.0}] [expr {$vdd_y + 0.5}]
 
     draw_lines
     select clear

@@ -5,7 +5,7 @@ source layout/common.tcl
 snap internal
 drc off
 
-set port_order {inp inn outp outn iref trim3 trim2 trim1 trim0 vdd vss}
+set port_order {inp inn outp outn iref trim3 trim2 trim1 trim0 en vdd vss}
 
 # Work from the IP's own cell folder, so the paths that its instances keep hold
 # for the extraction, which runs beside it.
@@ -118,6 +118,13 @@ via45 -160.8 $vbn_y
 rect m5 -161.6 [expr {$vbn_y - 0.8}] -157.0 [expr {$vbn_y + 0.8}]
 label_at vbn m3 -300.0 [expr {$vbn_track - 0.4}] -298.0 [expr {$vbn_track + 0.4}]
 
+# tail enable and stack-off from the core's sequencer into the pre-driver's right edge,
+# across the gap between their ports
+foreach {net ya yb} {ent -58.4 -56.8 ensb -61.6 -60.0} {
+    rect m4 157.0 $ya 159.0 $yb
+    label_at $net m4 157.0 $ya 159.0 $yb
+}
+
 # supply rails and straps
 proc rail {x1 x2 y1 y2} {
     rect m5 $x1 $y1 $x2 $y2
@@ -183,8 +190,8 @@ foreach {name xa xb} {inp -100.0 -96.0 inn 96.0 100.0} {
     pin $name input signal m4 $xa $bottom $xb [expr {$bottom + 2.0}]
 }
 
-# reference and trim on the right edge, under both rails
-foreach name {iref trim3 trim2 trim1 trim0} {
+# reference, trim and enable on the right edge, under both rails
+foreach name {iref trim3 trim2 trim1 trim0 en} {
     load core
     select top cell
     findlabel $name

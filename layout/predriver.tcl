@@ -1,17 +1,18 @@
-# pinstack pre-driver: termination, input coupling, pair, tail and loads, drawn from the kit's device generators
+# pinstack pre-driver: termination, input coupling, pair, tail, tail enable and loads, drawn from the kit's device generators
 # make build/layout/predriver.gds runs: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/predriver.tcl
 
 source layout/common.tcl
 snap internal
 drc off
 
-set port_order {inp inn outp outn vcm vbn vdd vss}
+set port_order {inp inn outp outn vcm vbn ent ensb vdd vss}
 
 # The block is mirrored about x = 0 with the p side on the left. From the bottom
 # up: termination and centre cap, the vss bus, the tail, the pair, the output
 # lines, the loads and the vdd bus, with a coupling cap array on each side.
-# inp, inn and vss are on the bottom edge, outp, outn and vdd on the top edge,
-# and vcm and vbn on the left edge.
+# The tail enable sits above the left end of the output lines. inp, inn and vss
+# are on the bottom edge, outp, outn and vdd on the top edge, vcm and vbn on the
+# left edge, and ent and ensb on the right edge.
 set edge_x 158.0
 set top_y 172.0
 
@@ -84,6 +85,15 @@ set tie_def [generate sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $tie_length]
 set bias_def [generate sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $bias_length]]
 set coupling_def [generate sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 2 ny 4}]
 set centre_def [generate sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 5 ny 1}]
+
+# tail enable, gates contacted on the side of the tracks and rings on metal1 at the other
+set switch_def [generate sky130_fd_pr__nfet_g5v0d10v5 {w 2 l 0.5 nf 1 botc 0 viagb 100}]
+set source_switch_def [generate sky130_fd_pr__nfet_g5v0d10v5 {w 4 l 0.5 nf 2 botc 0 viagb 100}]
+set sink_def [generate sky130_fd_pr__nfet_g5v0d10v5 {w 1.5 l 1 nf 1 botc 0 viagb 100}]
+set inverter_n_def [generate sky130_fd_pr__nfet_g5v0d10v5 {w 1 l 0.5 nf 1 botc 0 viagb 100}]
+set inverter_p_def [generate sky130_fd_pr__pfet_g5v0d10v5 {w 2 l 0.5 nf 1 topc 0 viagt 100}]
+set ramp_length 2
+set ramp_def [generate sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $ramp_length viagb 100]]
 load predriver
 
 
@@ -177,7 +187,7 @@ set tail_pitch [expr {$tail_length + 0.29}]
 set tail_ring [expr {$tail_width / 2.0 + 0.965}]
 set tail_bottom 58.5
 set tail_half [expr {$tail_row_fingers * $tail_pitch / 2.0}]
-set vbn_x -60.45
+set feed_x -60.45
 set tail_y {}
 for {set k 0} {$k < $tail_rows} {incr k} {
     set y [expr {$tail_bottom + $tail_ring * (2 * $k + 1)}]
@@ -192,8 +202,8 @@ for {set k 0} {$k < $tail_rows} {incr k} {
     rect m2 [expr {-$tail_half - 0.2}] [expr {$y + 0.45}] [expr {$tail_half + 0.2}] [expr {$y + 2.25}]
     rect m2 [expr {-$tail_half - 0.2}] [expr {$y - 2.25}] [expr {$tail_half + 0.2}] [expr {$y - 0.45}]
     set pad_edge [expr {$tail_half - $tail_pitch / 2.0 + $tail_length / 2.0 - 0.02}]
-    rect m1 [expr {$vbn_x - 0.25}] [expr {$y + 2.66}] $pad_edge [expr {$y + 2.89}]
-    via12 $vbn_x [expr {$y + 2.775}]
+    rect m1 [expr {$feed_x - 0.25}] [expr {$y + 2.66}] $pad_edge [expr {$y + 2.89}]
+    via12 $feed_x [expr {$y + 2.775}]
 }
 
 # straps, the tail at 5, 25 and 45 um from the axis and vss at 15, 35 and 55 um
@@ -379,12 +389,157 @@ foreach s {-1 1} {
 rect m4 86.75 [expr {$gate_y - 0.25}] 87.25 [lindex $gn_line 1]
 rect m5 -89.3 [expr {$vcm_y - 0.8}] 88.0 [expr {$vcm_y + 0.8}]
 
-# vbn to the tail gates
-set vbn_y [expr {$vcm_y + 4.3}]
-rect m2 [expr {$vbn_x - 0.25}] [expr {[lindex $tail_y 0] + 2.525}] \
-    [expr {$vbn_x + 0.25}] [expr {max([lindex $tail_y end] + 3.025, $vbn_y + 0.25)}]
-stack25 $vbn_x $vbn_y
-rect m5 -82.8 [expr {$vbn_y - 0.8}] [expr {$vbn_x + 0.8}] [expr {$vbn_y + 0.8}]
+# vbt to the tail gates
+set feed_y [expr {$vcm_y + 4.3}]
+rect m2 [expr {$feed_x - 0.25}] [expr {[lindex $tail_y 0] + 2.525}] \
+    [expr {$feed_x + 0.25}] [expr {max([lindex $tail_y end] + 3.025, $feed_y + 0.25)}]
+stack25 $feed_x $feed_y
+rect m5 -82.8 [expr {$feed_y - 0.8}] [expr {$feed_x + 0.8}] [expr {$feed_y + 0.8}]
+
+
+# tail enable
+# The devices stand in one row on a vss strap, above the left end of outn and
+# clear of the pair. Their terminals rise to metal3 tracks, one per net, and the
+# pfet of the inverter sits above the tracks under the vdd bus. vbt goes down to
+# the tail on the metal5 column beside the left dummy, where vbn crossed gp
+# before, and vss comes up under gp on metal1, which adds 0.06 fF to gp.
+set strap_y 124.0
+set tracks {vbt 134.0 discharge 135.2 ramp 136.4 vbn 137.6 entb 138.8 ent 140.0 ensb 141.2}
+set column_x -82.0
+array set reach {}
+
+proc track {net} {
+    global tracks
+    return [dict get $tracks $net]
+}
+
+proc via23 {x y} {
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# metal3 up to metal5
+proc stack35 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    via45 $x $y
+}
+
+# a contact strip from y1 to y2 taken to its track on metal2, offset to the side if asked
+proc strip_to_track {x y1 y2 net {offset 0.0}} {
+    global reach
+    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+    rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    set xr [expr {$x + $offset}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    rect m2 [expr {min($x, $xr) - 0.13}] [expr {$ym - 0.25}] [expr {max($x, $xr) + 0.13}] [expr {$ym + 0.25}]
+    rect m2 [expr {$xr - 0.13}] $ym [expr {$xr + 0.13}] [track $net]
+    via23 $xr [track $net]
+    lappend reach($net) $xr
+}
+
+# a gate on metal1 from its contact at y to its track, the vias offset to the side if asked
+proc gate_to_track {x y net {offset 0.0}} {
+    global reach
+    set ty [track $net]
+    set xv [expr {$x + $offset}]
+    rect m1 [expr {$x - 0.23}] $y [expr {$x + 0.23}] $ty
+    rect m1 [expr {min($x, $xv) - 0.25}] [expr {$ty - 0.25}] [expr {max($x, $xv) + 0.25}] [expr {$ty + 0.25}]
+    via12 $xv $ty
+    via23 $xv $ty
+    lappend reach($net) $xv
+}
+
+# nfets in a row, each with its strip nets left to right and its gate net
+# With the gate contacted on top only, the generator puts the lower edge of the
+# ring's metal1 w/2 + 0.925 below the centre and the strips 0.77 above that edge.
+set enable_fets {
+    xclamp switch_def        -77.0 2   0.5 1 {vss vbt}        ensb
+    xsoff  switch_def        -73.5 2   0.5 1 {vbt discharge}  entb
+    xmdis  sink_def          -70.0 1.5 1   1 {vss discharge}  vbn
+    xson   source_switch_def -62.0 4   0.5 2 {ramp vbn ramp}  ent
+    xentn  inverter_n_def    -58.0 1   0.5 1 {vss entb}       ent
+}
+foreach {name def x w l nf nets gate} $enable_fets {
+    place_cell [set $def] $name $x [expr {$strap_y + $w / 2.0 + 0.925}]
+    set pitch [expr {$l + 0.29}]
+    set bottom [expr {$strap_y + 0.77}]
+    set top [expr {$bottom + $w}]
+    set j 0
+    foreach net $nets {
+        set xs [expr {$x + ($j - $nf / 2.0) * $pitch}]
+        if {$net eq "vss"} {
+            rect m1 [expr {$xs - 0.13}] [expr {$strap_y + 0.1}] [expr {$xs + 0.13}] [expr {$bottom + 0.2}]
+        } else {
+            strip_to_track $xs $bottom $top $net
+        }
+        incr j
+    }
+    set half [expr {($nf - 1) * $pitch / 2.0 + $l / 2.0 - 0.02}]
+    rect m1 [expr {$x - $half}] [expr {$top + 0.16}] [expr {$x + $half}] [expr {$top + 0.39}]
+    if {$name eq "xentn"} {
+        gate_to_track $x [expr {$top + 0.16}] $gate -1.2
+    } else {
+        gate_to_track $x [expr {$top + 0.16}] $gate
+    }
+}
+
+# Rt, vbt at its lower head and ramp at its upper one
+set ramp_x -66.0
+set ramp_y [expr {$strap_y + 2.76 + $ramp_length / 2.0}]
+set ramp_head [terminal $ramp_length]
+place_cell $ramp_def xrt $ramp_x $ramp_y
+strip_to_track $ramp_x [expr {$ramp_y - $ramp_head - 1.0}] [expr {$ramp_y - $ramp_head + 1.0}] vbt -1.0
+strip_to_track $ramp_x [expr {$ramp_y + $ramp_head - 1.0}] [expr {$ramp_y + $ramp_head + 1.0}] ramp
+
+# inverter pfet over the xentn column, source and ring up to the vdd bus
+set pfet_x -58.0
+set pfet_y 145.0
+place_cell $inverter_p_def xentp $pfet_x $pfet_y
+strip_to_track [expr {$pfet_x + 0.395}] [expr {$pfet_y - 0.82}] [expr {$pfet_y + 1.18}] entb
+rect m1 [expr {$pfet_x - 0.525}] [expr {$pfet_y + 1.0}] [expr {$pfet_x - 0.265}] [expr {$pfet_y + 1.85}]
+rect m1 [expr {$pfet_x - 0.23}] [track ent] [expr {$pfet_x + 0.23}] [expr {$pfet_y - 1.1}]
+rect m1 [expr {$pfet_x - 0.5}] [expr {$pfet_y + 1.8}] [expr {$pfet_x + 0.5}] [expr {[lindex $vdd_bus 0] + 1.25}]
+via12 $pfet_x [expr {[lindex $vdd_bus 0] + 1.0}]
+via23 $pfet_x [expr {[lindex $vdd_bus 0] + 1.0}]
+
+# vss on metal1 from the end of the vss bus, past the left bias resistor
+set vss_x -85.6
+rect m1 [expr {$vss_x - 0.3}] [expr {[lindex $vss_bus 1] - 0.5}] [expr {$vss_x + 0.3}] [expr {$strap_y + 0.23}]
+rect m1 [expr {$vss_x - 0.3}] [expr {$strap_y - 0.4}] [expr {$pfet_x + 1.04}] [expr {$strap_y + 0.23}]
+
+# ent and ensb from the right edge, on metal2 along the middle of the vdd bus, which
+# shields them from outp and outn where those cross it. Nearer its lower edge the
+# lower run picks up more fringe from the outputs (0.03 fF each at 1.75 um).
+set ent_port [list 158.6 160.2]
+set ensb_port [list 155.4 157.0]
+foreach {net x_in x_down run_y} [list ent 152.0 -54.5 167.9 ensb 150.0 -53.5 167.1] {
+    lassign [set ${net}_port] ya yb
+    set y_in [expr {($ya + $yb) / 2.0}]
+    rect m4 [expr {$x_in - 0.25}] $ya $edge_x $yb
+    rect via3 [expr {$x_in - 0.16}] [expr {$y_in - 0.16}] [expr {$x_in + 0.16}] [expr {$y_in + 0.16}]
+    via23 $x_in $y_in
+    rect m2 [expr {$x_in - 0.25}] $y_in [expr {$x_in + 0.25}] [expr {$run_y + 0.25}]
+    rect m2 [expr {$x_down - 0.25}] [expr {$run_y - 0.25}] [expr {$x_in + 0.25}] [expr {$run_y + 0.25}]
+    rect m2 [expr {$x_down - 0.25}] [track $net] [expr {$x_down + 0.25}] [expr {$run_y + 0.25}]
+    via23 $x_down [track $net]
+    lappend reach($net) $x_down
+}
+
+# tracks, with vbt and vbn taken up to the column
+foreach net {vbt vbn} {
+    stack35 $column_x [track $net]
+    lappend reach($net) $column_x
+}
+foreach {net y} $tracks {
+    set xs [lsort -real $reach($net)]
+    rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.25}]
+    if {$net in {vbt discharge ramp entb}} {
+        label_at $net m3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.25}] [expr {[lindex $xs 0] + 0.25}] [expr {$y + 0.25}]
+    }
+}
 
 # vcm and vbn enter above the left coupling cap, because over it they would
 # load inp through the top plates.
@@ -393,7 +548,8 @@ set vbn_entry 169.0
 rect m5 -$edge_x [expr {$vcm_entry - 0.8}] -87.7 [expr {$vcm_entry + 0.8}]
 rect m5 -89.3 [expr {$vcm_y - 0.8}] -87.7 [expr {$vcm_entry + 0.8}]
 rect m5 -$edge_x [expr {$vbn_entry - 0.8}] -81.2 [expr {$vbn_entry + 0.8}]
-rect m5 -82.8 [expr {$vbn_y - 0.8}] -81.2 [expr {$vbn_entry + 0.8}]
+rect m5 [expr {$column_x - 0.8}] [expr {[track vbn] - 0.8}] [expr {$column_x + 0.8}] [expr {$vbn_entry + 0.8}]
+rect m5 [expr {$column_x - 0.8}] [expr {$feed_y - 0.8}] [expr {$column_x + 0.8}] [expr {[track vbt] + 0.8}]
 
 
 # ports
@@ -404,6 +560,10 @@ foreach {net xa} $exit_x {
 }
 port_at vcm m5 -$edge_x [expr {$vcm_entry - 0.8}] [expr {-$edge_x + 2.0}] [expr {$vcm_entry + 0.8}]
 port_at vbn m5 -$edge_x [expr {$vbn_entry - 0.8}] [expr {-$edge_x + 2.0}] [expr {$vbn_entry + 0.8}]
+foreach net {ent ensb} {
+    lassign [set ${net}_port] ya yb
+    port_at $net m4 [expr {$edge_x - 2.0}] $ya $edge_x $yb
+}
 port_at vdd m4 [expr {$edge_x - 5.0}] [lindex $vdd_bus 0] $edge_x [lindex $vdd_bus 1]
 port_at vss m5 -8.0 0.0 8.0 2.0
 

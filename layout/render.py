@@ -70,12 +70,15 @@ if int(globals().get("pins", 0)):
                     "bottom": spot.y - edges.bottom, "top": edges.top - spot.y}
             side = min(gaps, key=gaps.get)
             text = pya.Text(name, spot.x, spot.y)
+            # the supply rails run the cell's full height, so their names go near its top,
+            # clear of the signal pins on the same edge
+            rail = {"VSS": 2, "VDD": 4.5}.get(name)
             if side == "left":
                 text.x, text.halign, text.valign = edges.left + 2 * inset, pya.Text.HAlignLeft, pya.Text.VAlignCenter
-                text.y = spot.y - 3 * inset
+                text.y = edges.top - rail * inset if rail else spot.y - 3 * inset
             elif side == "right":
                 text.x, text.halign, text.valign = edges.right - inset, pya.Text.HAlignRight, pya.Text.VAlignCenter
-                text.y = spot.y if name.startswith(("I", "T")) else spot.y - 3 * inset
+                text.y = edges.top - rail * inset if rail else spot.y
             elif side == "bottom":
                 text.y, text.halign, text.valign = edges.bottom + inset, pya.Text.HAlignCenter, pya.Text.VAlignBottom
             else:

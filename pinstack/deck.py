@@ -1,5 +1,6 @@
 """Deck text and ngspice runs shared by the command benches."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -28,6 +29,31 @@ def run_params(header):
     """The header's own .param lines, repeated after the fixture so that the run's values beat its defaults."""
     lines = [line.strip() for line in Path(header).read_text().splitlines()]
     return [line for line in lines if re.match(r"\.param\s", line, re.IGNORECASE)]
+
+
+def command_deck(title, header, fixture, extra, control, params=()):
+    """A command bench's deck: the run's header and netlist, the fixture, the trim search and a control block.
+
+    extra comes before the run's own parameters and params after them, so that params win.
+    """
+    return "\n".join([
+        f"* {title}",
+        f'.include "{header}"',
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        fixture,
+        *extra,
+        *run_params(header),
+        *params,
+        (ROOT / "benches" / "trim.spice").read_text(),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
 def simulate(folder, name, text):

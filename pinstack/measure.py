@@ -366,6 +366,68 @@ def tone_figures(time, vout, vin, freq, read_cycles):
     }
 
 
+# Enable transitions
+
+def settling_time(time, value, target, tolerance, t_start, hold):
+    """Time from t_start until value enters the band target +- tolerance for good.
+
+    The band must then hold for at least hold seconds before the record ends,
+    or the settling is undecided.
+    """
+    time = _require_increasing("time", time)
+    value = np.asarray(value, dtype=float)
+    if value.shape != time.shape:
+        raise MeasureError("signal and time differ in length")
+    _require_finite("signal", value)
+    if not tolerance > 0:
+        raise MeasureError("the settling band must be wider than zero")
+    # a record of window ends may begin one step after the start
+    if not time[0] - (time[1] - time[0]) * (1 + 1e-9) <= t_start < time[-1]:
+        raise MeasureError(f"settling start {t_start:g} s lies outside the record")
+    error = np.abs(value - target)
+    after = time >= t_start
+    outside = np.nonzero(after & (error > tolerance))[0]
+    if outside.size == 0:
+        settled = t_start
+    else:
+        last = int(outside[-1])
+        if last == len(time) - 1:
+            raise MeasureError("the signal is outside its band at the end of the record")
+        # crossing back into the band between the last sample outside it and the next
+        excess = error[last] - tolerance
+        fraction = excess / (excess + tolerance - error[last + 1])
+        settled = time[last] + fraction * (time[last + 1] - time[last])
+    if time[-1] - settled < hold:
+        raise MeasureError(
+            f"the signal settles {time[-1] - settled:g} s before the record ends, "
+            f"under the {hold:g} s that it must hold"
+        )
+    return float(settled - t_start)
+
+
+def window_means(time, value, t_start, period, count):
+    """Mean of value over count consecutive windows of one period from t_start, with each window's end."""
+    time = _require_increasing("time", time)
+    ends = t_start + period * np.arange(1, count + 1)
+    _clamp_window(time, t_start, ends[-1], "averaging windows")
+    means = np.array([window_mean(time, value, end - period, end) for end in ends])
+    return ends, means
+
+
+def gain_envelope(time, vout, vin, freq, cycles, t_start, count):
+    """Gain in dB over count consecutive windows of whole cycles from t_start, with each window's end."""
+    period = cycles / freq
+    ends = t_start + period * np.arange(1, count + 1)
+    gains = []
+    for end in ends:
+        amplitude_out = abs(fundamental(time, vout, freq, end, cycles))
+        amplitude_in = abs(fundamental(time, vin, freq, end, cycles))
+        if amplitude_in <= 0 or amplitude_out <= 0:
+            raise MeasureError(f"no signal at the drive frequency in the window ending at {end:g} s")
+        gains.append(db20(amplitude_out / amplitude_in))
+    return ends, np.array(gains)
+
+
 # Device stress
 
 def window_samples(time, value, t_start, t_stop):

@@ -381,23 +381,118 @@ def bench_power(options):
     ]
 
 
-def bench_peaks(options):
-    path = run_path(options.file)
-    time, vectors = read_wrdata(path, "time")
-    devices = read_devices(options.devices)
+def device_peaks(vectors, devices, path, time, t_start, t_stop):
+    """Largest |VDS|, |VGS|, |VDG| and |VBS| of every listed device in the window, with the device that set each."""
     peaks = {}
     for device, terminals in devices.items():
         drain, gate, source, body = (
             node_voltage(vectors, terminal, path, len(time)) for terminal in terminals
         )
-        peaks[device] = measure.terminal_peaks(time, drain, gate, source, body, time[0], time[-1])
-    worst = measure.largest(peaks)
+        peaks[device] = measure.terminal_peaks(time, drain, gate, source, body, t_start, t_stop)
+    return measure.largest(peaks)
+
+
+def peak_figures(options, worst, label=""):
     figures = []
     for quantity in ("vds", "vgs", "vdg", "vbs"):
         value, device = worst[quantity]
-        options.notes.append(f"{options.bench}: {quantity} peak {value:.4f} V on {device}")
+        options.notes.append(f"{options.bench}{label}: {quantity} peak {value:.4f} V on {device}")
         figures.append((f"{quantity}_peak_v", value))
     return figures
+
+
+def bench_peaks(options):
+    path = run_path(options.file)
+    time, vectors = read_wrdata(path, "time")
+    worst = device_peaks(vectors, read_devices(options.devices), path, time, time[0], time[-1])
+    return peak_figures(options, worst)
+
+
+def bench_enable(options):
+    path = run_path(options.file)
+    time, vectors = read_wrdata(path, "time")
+    supply = real_vector(vectors, "supply", path)
+    stage = real_vector(vectors, "stage", path)
+    if not time[0] < options.fall < options.rise < time[-1]:
+        raise MeasureError(f"{path}: EN edges {options.fall:g} s and {options.rise:g} s are not inside the record")
+
+    # standby from the end of the low period, turn-off judged on the low period alone
+    standby = measure.window_mean(time, supply, options.rise - options.window, options.rise)
+    if not 0 < standby < 0.02 * supply[0]:
+        raise MeasureError(f"{path}: the supply has not fallen to a standby level by EN rising "
+                           f"({standby * 1e3:.4g} mA against {supply[0] * 1e3:.4g} mA before EN fell)")
+    low = time <= options.rise
+    turn_off = measure.settling_time(time[low], supply[low], standby, 0.1 * standby, options.fall,
+                                     options.window)
+
+    # the run starts from the trimmed operating point
+    trimmed = stage[0]
+    if not trimmed > 0:
+        raise MeasureError(f"{path}: no stage current at the start")
+    turn_on = measure.settling_time(time, stage, trimmed, 0.01 * trimmed, options.rise, options.hold)
+
+    worst = device_peaks(vectors, read_devices(options.devices), path, time, time[0], time[-1])
+    return [
+        ("standby_ma", standby * 1e3),
+        ("turn_off_us", turn_off * 1e6),
+        ("turn_on_current_us", turn_on * 1e6),
+    ] + peak_figures(options, worst)
+
+
+def bench_enable_tone(options):
+    path = run_path(options.file)
+    time, vectors = read_wrdata(path, "time")
+    vout = real_vector(vectors, "vout", path)
+    vin = real_vector(vectors, "vin", path)
+    stage = real_vector(vectors, "stage", path)
+    trimmed = real_vector(vectors, "trimmed", path)
+    if np.ptp(trimmed) > 1e-9 * abs(trimmed[0]) or not trimmed[0] > 0:
+        raise MeasureError(f"{path}: the trimmed stage current is not one positive value")
+    trimmed = float(trimmed[0])
+    if not time[0] < options.rise < time[-1]:
+        raise MeasureError(f"{path}: EN rising at {options.rise:g} s is not inside the record")
+
+    # one window of whole cycles at a time, from EN rising to the end
+    period = options.cycles / options.freq
+    count = int((time[-1] - options.rise) / period * (1 + 1e-9))
+    if count < options.final + 2:
+        raise MeasureError(f"{path}: {count} windows after EN rising, too few to judge settling")
+    ends, current = measure.window_means(time, stage, options.rise, period, count)
+    ends, gain = measure.gain_envelope(time, vout, vin, options.freq, options.cycles, options.rise, count)
+    final_gain = float(np.mean(gain[-options.final:]))
+
+    hold = options.final * period
+    turn_on_current = measure.settling_time(ends, current, trimmed, 0.01 * trimmed, options.rise, hold)
+    turn_on_gain = measure.settling_time(ends, gain, final_gain, 0.5, options.rise, hold)
+    return [
+        ("turn_on_us", max(turn_on_current, turn_on_gain) * 1e6),
+        ("turn_on_current_us", turn_on_current * 1e6),
+        ("turn_on_gain_us", turn_on_gain * 1e6),
+        ("gain_final_db", final_gain),
+        ("stage_trimmed_ma", trimmed * 1e3),
+    ]
+
+
+def bench_standby(options):
+    path = run_path(options.file)
+    time, vectors = read_wrdata(path, "time")
+    supply = real_vector(vectors, "supply", path)
+    start = options.fall + options.settle
+    if not time[0] < start < time[-1] - options.window:
+        raise MeasureError(f"{path}: standby from {start:g} s leaves no window before the record ends")
+    standby = measure.window_mean(time, supply, time[-1] - options.window, time[-1])
+    figures = [("standby_ma", standby * 1e3)]
+
+    # where the floating inner nodes end up, and how far they still move in the last window
+    for node in options.node:
+        voltage = node_voltage(vectors, node, path, len(time))
+        end = float(voltage[-1])
+        drift = end - float(np.interp(time[-1] - options.window, time, voltage))
+        label = node.split(".")[-1]
+        figures += [(f"{label}_end_v", end), (f"{label}_drift_mv", drift * 1e3)]
+
+    worst = device_peaks(vectors, read_devices(options.devices), path, time, start, time[-1])
+    return figures + peak_figures(options, worst, " in standby")
 
 
 def bench_noise(options):
@@ -545,6 +640,32 @@ def build_parser():
     peaks.add_argument("--file", required=True)
     peaks.add_argument("--devices", required=True)
     peaks.set_defaults(handler=bench_peaks)
+
+    enable = benches.add_parser("enable")
+    enable.add_argument("--file", default="enable.txt")
+    enable.add_argument("--devices", required=True)
+    enable.add_argument("--fall", type=positive_float, required=True)
+    enable.add_argument("--rise", type=positive_float, required=True)
+    enable.add_argument("--window", type=positive_float, default=100e-9)
+    enable.add_argument("--hold", type=positive_float, default=200e-9)
+    enable.set_defaults(handler=bench_enable)
+
+    enable_tone = benches.add_parser("enable_tone")
+    enable_tone.add_argument("--file", default="enable_tone.txt")
+    enable_tone.add_argument("--rise", type=positive_float, required=True)
+    enable_tone.add_argument("--freq", type=positive_float, required=True)
+    enable_tone.add_argument("--cycles", type=count, required=True)
+    enable_tone.add_argument("--final", type=count, required=True)
+    enable_tone.set_defaults(handler=bench_enable_tone)
+
+    standby = benches.add_parser("standby")
+    standby.add_argument("--file", default="standby.txt")
+    standby.add_argument("--devices", required=True)
+    standby.add_argument("--fall", type=positive_float, required=True)
+    standby.add_argument("--settle", type=positive_float, required=True)
+    standby.add_argument("--window", type=positive_float, required=True)
+    standby.add_argument("--node", action="append", default=[])
+    standby.set_defaults(handler=bench_standby)
 
     noise = benches.add_parser("noise")
     noise.add_argument("--file", default="noise.txt")

@@ -661,3 +661,35 @@ def test_absmax_section_names_only_the_source_it_has():
     with pytest.raises(DatasheetError):
         sheet.absmax_section(sheet.absmax_summary(ip_less, 3.465), ip_less, {}, {}, {}, list(ip_less["corners"]),
                              3.465)
+
+
+# standby levels of the inner nodes
+
+def standby_run(root, levels):
+    for corner, (op, end) in levels.items():
+        folder = root / "spec" / "standby" / f"{corner}_vdd_3.465"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("".join(f"op_{node}_v = {op}\n" for node, _ in sheet.STANDBY_NODES))
+        (folder / "post.log").write_text("".join(f"{node}_end_v = {end}\n" for node, _ in sheet.STANDBY_NODES))
+
+
+def test_standby_nodes_pair_the_operating_point_with_the_transient(tmp_path):
+    standby_run(tmp_path, {"tt": (1.4, 1.41), "ss_hot": (1.5, 1.49)})
+    text = sheet.standby_nodes(tmp_path, ["tt", "ss_hot"], 3.465)
+    assert "1.400 / 1.410" in text and "1.500 / 1.490" in text
+    assert text.index("tt") < text.index("ss_hot")
+
+
+def test_standby_nodes_without_a_level_fail(tmp_path):
+    standby_run(tmp_path, {"tt": (1.4, 1.41)})
+    (tmp_path / "spec" / "standby" / "tt_vdd_3.465" / "post.log").write_text("n1p_end_v = 1.41\n")
+    with pytest.raises(DatasheetError, match="standby level"):
+        sheet.standby_nodes(tmp_path, ["tt"], 3.465)
+
+
+def test_enable_plot_needs_its_vectors(tmp_path):
+    path = tmp_path / "enable_cycle.txt"
+    time = np.linspace(0, 100e-9, 2001)
+    write_wrdata(path, "time", {"time": time, "vout": np.sin(2 * np.pi * 1e9 * time)})
+    with pytest.raises(DatasheetError, match="stage"):
+        sheet.plot_enable(path)
