@@ -20,7 +20,7 @@ xcc g1 in sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=25
 * M1 bias from vb1, 0.86 kohm keeps the gate settling under 60 ns
 xrb vb1 g1 vss sky130_fd_pr__res_high_po w=0.69 l=0.7
 
-* Rb bypass, about 50 ohm, closed while the pre-driver tail steps, so that the follower
+* Rb bypass, about 70 ohm, closed while the pre-driver tail steps, so that the follower
 * holds g1 against the 1.35 V common-mode step that Cc carries
 * standby trickle, 5 uA, holds n1 below 1.6 V where leakage alone lifts it near vg2
 xsn1 n1 ensb trickle vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
@@ -152,10 +152,10 @@ xcvbnfol vbnfol vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xsfollow followd ensb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2
 + ad='1*10*0.29' as='2*10*0.29' pd='2*1*(10+0.29)' ps='2*2*(10+0.29)'
 * The PMOS mirror's gate is pulled up so that its output stops with the replica. Left to
-* its diode, the mirror would put about 16 pC of charge into nrep after the replica is off.
+* its diode, the mirror kept charging nrep after the replica was off, up to clamp 1.
 xsvbp vbp ens vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad='4*0.29' as='4*0.29' pd='2*(4+0.29)' ps='2*(4+0.29)'
-* vb1 pull-down, about 300 ohm, takes the M1 gates down in about 50 ns
+* vb1 pull-down, about 170 ohm, takes the M1 gates down in about 50 ns
 xsvb1 vb1 ensb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2
 + ad='1*6*0.29' as='2*6*0.29' pd='2*1*(6+0.29)' ps='2*2*(6+0.29)'
 

@@ -308,7 +308,7 @@ when the enable mode was built.
        later, and on EN falling ramps the tail down before the stack goes off
        0.29 to 0.48 us later. A 40 um switch across each Rb holds the M1 gates
        on the bias follower while the tail moves, the tail's gate discharges
-       at a constant 15 uA, and a 0.9 mA sink keeps the follower conducting on
+       at a constant 15 uA, and a 0.75 mA sink keeps the follower conducting on
        EN falling. Through an EN cycle at 3.465 V no 1.8 V device passes
        1.693 V with the input idle or 1.695 V with it at 1-dB compression (run
        of 09:52). The planted fault that takes both enables straight from EN

@@ -424,9 +424,9 @@ mode rose 1.35 V in about 70 ns, most of it while the gate was still above
 threshold, and Cc pushed g1 up 0.4 V. The output-stage current reached 166 mA,
 the drains fell to 2.34 V, and the replica loop pulled nrep down to 0.1 V,
 which put 1.90 V across the replica's M2 slice (scratch EN-cycle transient on
-the schematic). Closing a 8 um switch across Rb alone did not help, because
+the schematic). Closing an 8 um switch across Rb alone did not help, because
 the bias follower can only sink the 0.4 mA of its own sink. The tail's gate
-now discharges at a constant 15 uA, the Rb bypass is 40 um wide, and a 0.9 mA
+now discharges at a constant 15 uA, the Rb bypass is 40 um wide, and a 0.75 mA
 sink on vb1 is switched in from EN falling until the stack goes off. The
 current now peaks at about 50 mA on EN falling.
 
@@ -455,8 +455,8 @@ Replica charge after a fast stack turn-off
 ------------------------------------------
 
 With a 12 um vb1 pull-down the stack turned off in about 50 ns, but the PMOS
-mirror kept delivering current while its 20 pF gate drifted up through its
-diode, about 16 pC, into nrep after the replica was off. nrep reached the
+mirror kept delivering current into nrep while its 20 pF gate drifted up
+through its diode, after the replica was off (about 16 pC by hand). nrep reached the
 clamp's 3.05 V and clamp 2 lifted nstack to 2.2 V, over 1.8 V across the
 replica's M1 slice. A 4 um PMOS now pulls the mirror's gate to VDD with the
 stack.
@@ -465,10 +465,11 @@ Supply held up after EN falls
 -----------------------------
 
 Turn-off first took 1.05 us at ss_hot and 3.465 V, because the supply current
-stayed near 0.4 mA for half a microsecond after the stack was off. The 'late'
-RC node fell slowly through mid-supply and held the inverter after it in its
-crowbar region. That node is now reset by a switch as soon as the tail enable
-falls, and the first inverters after both RC nodes are 4 um long.
+stayed near 0.4 mA for half a microsecond after the stack was off. The
+sequencer's RC nodes fall slowly through mid-supply after EN falls and held the
+inverters after them in their crowbar region. The node of the tail-settled delay
+is now reset by a switch as soon as the tail enable falls, and the first
+inverters after both RC nodes are 4 um long.
 
 Power-up with EN tied high
 --------------------------
