@@ -236,9 +236,9 @@ does not show a finished check, on the core, the pre-driver, the divider and
 the IP. Magic's check never looks at poly, which stays in `signoff/pending`.
 
 CI runs `.ci/run`, which installs what the project uses and then runs `make
-check`. On 8 cores the whole of `make check` took 242 s in the CI run on a
-clean clone that finished at 2026-12-21 07:23 UTC, against a budget of 25
-minutes.
+check`. On 8 cores the whole of `make check` took 606 s in the CI run on a
+clean clone that finished at 2026-12-21 10:09 UTC (commit af61ed2), against a
+budget of 25 minutes.
 
 `make sim BENCH=p1db CORNER=ss_hot` runs one bench at one corner while
 designing. Longer records run outside CI, each after a whole sign-off run:
