@@ -240,7 +240,8 @@ The landed design was then read as netlists, layout scripts, extraction and
 waveforms, CI was rerun on a clean clone, and held-out runs were made on the
 extracted core. Every binding row held. D1 to D4 and D8 were fixed while the
 pre-driver and divider were drawn, D9 when the IP was assembled, and D5 to D7
-when the enable mode was built.
+when the enable mode was built. D10 and D11 are stated in the README and the
+datasheet with no circuit change.
 
 .. list-table::
    :header-rows: 1
@@ -350,3 +351,15 @@ when the enable mode was built.
        same run. A planted fault crosses the
        pre-driver's outputs on their way to the core, and LVS catches it.
      - signoff/ip.toml (spec, lvs, lef and faults checks)
+   * - D10
+     - A code held while supply and temperature move leaves the stack current
+       up to 8.4 % over 40 mA (held-out runs, IP extracted flat).
+     - minor (every row met)
+     - The trim procedure says to trim again after either moves.
+     - Trim procedure
+   * - D11
+     - EN falling at ff, 85 C, 3.465 V, outside the enable rows' corners,
+       briefly takes M1's VDS to 1.821 V (held-out run, IP extracted flat).
+     - minor (every row met)
+     - Stated in the datasheet.
+     - Absolute maximum ratings; Enable and standby

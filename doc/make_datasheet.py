@@ -1046,8 +1046,10 @@ def absmax_section(summary, data, table, ip_table, core_table, corners, vdd):
         ratings.append([f"RF input level at {label}", f"{found['level_dbm']:.1f}", "dBm", condition])
     text = f"""{heading("Absolute maximum ratings")}
 The three stacked devices of each arm are 1.8 V devices, and they are kept at
-or below 1.8 V by sharing the rail. The pre-driver, the bias devices and the
-trim switches are thick-oxide 5 V devices, so the stack sets both limits below.
+or below 1.8 V by sharing the rail, up to compression. M1's VDS passes 1.8 V
+for a short time after EN falls at fast transistors, 85 C and 3.465 V. The
+pre-driver, the bias devices and the trim switches are thick-oxide 5 V devices,
+so the stack sets both limits below.
 No supply above the specification's maximum of {vdd:g} V has been simulated,
 so that is also the absolute maximum. The stack's peak voltages at that supply
 up to compression are listed below for each run that measures them. The drawn
@@ -1179,7 +1181,9 @@ Min, typical and max are over the corners of run A ({", ".join(corners)}).
 Turn-on starts from the standby operating point and turn-off from the trimmed
 operating point. The stress of every 1.8 V device in standby, through EN
 cycles with the input idle and at 1-dB compression, and at power-up with EN
-low is listed under Electrical characteristics.
+low is listed under Electrical characteristics. Those rows cover the four
+corners. At fast transistors, 85 C and 3.465 V, M1's VDS passes 1.8 V for a
+short time after each EN fall.
 
 {table_text}
 

@@ -166,10 +166,13 @@ Every part is trimmed once at power-up, with the RF input idle. Step the code
 from 0 to 15, measure the output-stage current (the sum of the two choke
 currents) at each code, and keep the code whose current is nearest 40 mA. One
 code step is 2.5 % of the mid-scale current, so the trimmed current lies within
-1.25 % of 40 mA plus the step error. Every bench of the project runs this search
-at its own operating point first and is measured at the code it picked.
-`doc/crossings.rst` gives the code chosen and the current reached at each
-crossing of the specification's ranges.
+1.25 % of 40 mA plus the step error. This holds at the supply and temperature of
+the trim. The code does not track them, and a code held while the supply moves
+across its range can leave the current more than 5 % from 40 mA, so the part is
+trimmed again once the supply or the die temperature has moved. Every bench of
+the project runs this search at its own operating point first and is measured
+at the code it picked. `doc/crossings.rst` gives the code chosen and the current
+reached at each crossing of the specification's ranges.
 
 ## Behavioural model
 
@@ -269,7 +272,7 @@ failed is on the pending list in `signoff/pending`, which CI prints.
 | `doc/twotone.rst` | two-tone intermodulation on transistors beside the model |
 | `doc/design_review.rst` | faults found in the plan and in the review of the whole driver, their fixes and the runs that cover them |
 | `doc/error_budget.rst` | spread of gain, band edges and quiescent current over corners, crossings and mismatch, schematic against extracted core, and what the trim recovers |
-| `doc/crossings.rst` | every bench at the crossings of the specification's ranges, with every miss |
+| `doc/crossings.rst` | the block benches and the main benches at the crossings of the specification's ranges, with every miss; the enable benches were not run there |
 | `doc/layout.rst` | the drawn blocks and the assembled IP: floorplans, pins, the wiring between the blocks and its current densities, matching, extraction and the deep n-well junction |
 | `doc/failure_notes.rst` | each design failure met so far, with its cause and fix |
 
